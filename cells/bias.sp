@@ -1,0 +1,89 @@
+* bias: reference mirrors, tail trim, vcm and vqb replicas, power-down and bias-good flag
+* Junction areas and perimeters: as, ad, ps and pd are left at 0 on every MOS, so the
+* kit's sg13_lv subcircuit fills them from w and ng.
+.subckt bias vdd vss iref en enb trim2 trim1 trim0 vbn vcm vqb bias_ok
+
+* REFERENCE INPUT
+* iref is opened in power-down, so the system's mirror carries no current. The switch is
+* a pMOS, because iref sits near vdd and an nMOS dropped 0.4 V at slow_cold.
+xsref nc enb iref vdd sg13_lv_pmos w=4u l=0.5u
+xnc nc nc nr vss sg13_lv_nmos w=20u l=2u ng=25
+xnr nr nr vss vss sg13_lv_nmos w=20u l=2u ng=25
+xpdnc nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdnr nr enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* NMOS MIRROR
+* 0.8 um fingers throughout, and cascoded from the stacked diodes, because in weak
+* inversion the drain voltage alone moved the copies by 30%
+xnm nm1 nr vss vss sg13_lv_nmos w=19.2u l=2u ng=24     ; 9.6 uA into the pMOS master
+xnmc pg nc nm1 vss sg13_lv_nmos w=19.2u l=2u ng=24
+xnb nb1 nr vss vss sg13_lv_nmos w=4.8u l=2u ng=6       ; 2.4 uA for the cascode bias
+xnbc pcas nc nb1 vss sg13_lv_nmos w=4.8u l=2u ng=6
+
+* PMOS MASTER AND CASCODE BIAS
+* 0.6 um fingers of 0.3 uA each in every copy, since the copies' width alone moved
+* their ratio by 15%. pcas sits about one saturation voltage below the master's gate.
+xpm pm1 pg vdd vdd sg13_lv_pmos w=19.2u l=2u ng=32
+xpmc pg pcas pm1 vdd sg13_lv_pmos w=19.2u l=1u ng=32
+xpb pcas pcas vdd vdd sg13_lv_pmos w=1u l=4u
+xpupg pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpupc pcas en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* TAIL BIAS
+* 4.8 uA base and 0.3, 0.6, 1.2 uA trim bits, so code 100 gives 6 uA and each step 5%
+xpt pt1 pg vdd vdd sg13_lv_pmos w=9.6u l=2u ng=16
+xptc vbn pcas pt1 vdd sg13_lv_pmos w=9.6u l=1u ng=16
+xpt0 pt01 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
+xpt0c pt02 pcas pt01 vdd sg13_lv_pmos w=0.6u l=1u
+xst0 pt02 trim0 vbn vss sg13_lv_nmos w=1u l=0.13u
+xpt1 pt11 pg vdd vdd sg13_lv_pmos w=1.2u l=2u ng=2
+xpt1c pt12 pcas pt11 vdd sg13_lv_pmos w=1.2u l=1u ng=2
+xst1 pt12 trim1 vbn vss sg13_lv_nmos w=1u l=0.13u
+xpt2 pt21 pg vdd vdd sg13_lv_pmos w=2.4u l=2u ng=4
+xpt2c pt22 pcas pt21 vdd sg13_lv_pmos w=2.4u l=1u ng=4
+xst2 pt22 trim2 vbn vss sg13_lv_nmos w=1u l=0.13u
+* diode of the same size as a gm_cell tail
+xnbn vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
+xpdbn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* VCM REPLICA
+* one side of the input pair at 6 uA over 36 kOhm of rppd, so vcm is the pair's gate
+* voltage with 0.22 V left for the tails
+xpv pv1 pg vdd vdd sg13_lv_pmos w=12u l=2u ng=20
+xpvc vcm pcas pv1 vdd sg13_lv_pmos w=12u l=1u ng=20
+xnvu vcm vcm vm vss sg13_lv_nmos w=8u l=1u
+xnvl vm vcm vs vss sg13_lv_nmos w=1.5u l=1.5u
+xrv vs vss vss rppd w=0.5u l=70u
+
+* VQB REPLICA
+* a gm_cell load at its tail current with its gate shifted by 45 kOhm, so vqb stays
+* 0.27 V below the loads' common-mode gate over process, temperature and trim
+xm1r xr cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xm2r cmir vqb xr vdd sg13_lv_pmos w=4u l=0.5u
+xrq cmir vqb vss rppd w=0.5u l=86.5u
+xnq vqb vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
+
+* BIAS-GOOD COMPARATOR
+* 6 fingers and two of the trim bits against half a tail, so bias_ok rises once the
+* tails carry 75 to 80% of their current at any trim code
+xpk pk1 pg vdd vdd sg13_lv_pmos w=3.6u l=2u ng=6
+xpkc cmp pcas pk1 vdd sg13_lv_pmos w=3.6u l=1u ng=6
+xpk1 pk11 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
+xpk1c pk12 pcas pk11 vdd sg13_lv_pmos w=0.6u l=1u
+xsk1 pk12 trim1 cmp vss sg13_lv_nmos w=1u l=0.13u
+xpk2 pk21 pg vdd vdd sg13_lv_pmos w=1.2u l=2u ng=2
+xpk2c pk22 pcas pk21 vdd sg13_lv_pmos w=1.2u l=1u ng=2
+xsk2 pk22 trim2 cmp vss sg13_lv_nmos w=1u l=0.13u
+xnk cmp vbn vss vss sg13_lv_nmos w=8u l=2u
+xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* FLAG BUFFER
+* long first stage, because cmp moves slowly and a short one would draw crowbar current
+xi1n okn cmp vss vss sg13_lv_nmos w=0.3u l=1u
+xi1p okn cmp vdd vdd sg13_lv_pmos w=0.3u l=1u
+xi2n ok okn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi2p ok okn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi3n bias_ok ok vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi3p bias_ok ok vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+.ends bias

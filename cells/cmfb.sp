@@ -1,0 +1,26 @@
+* cmfb: differential-difference amplifier for one integrator's output common mode
+* Junction areas and perimeters: as, ad, ps and pd are left at 0 on every MOS, so the
+* kit's sg13_lv subcircuit fills them from w and ng.
+.subckt cmfb vdd vss outp outn vcm cmo vbn
+
+* PAIRS
+* outp and outn against vcm, so cmo follows their sum. The vcm devices feed the
+* diode, and the output devices a dummy diode that holds their drains at the same
+* voltage, because in weak inversion a drain at vdd shifted the balance by 55 mV.
+xap cmd outp sa vss sg13_lv_nmos w=3u l=2u
+xar cmo vcm sa vss sg13_lv_nmos w=3u l=2u
+xbp cmd outn sb vss sg13_lv_nmos w=3u l=2u
+xbr cmo vcm sb vss sg13_lv_nmos w=3u l=2u
+
+* TAILS
+* half a gm_cell tail each, 3 uA
+xta sa vbn vss vss sg13_lv_nmos w=8u l=2u
+xtb sb vbn vss vss sg13_lv_nmos w=8u l=2u
+
+* DIODE
+* half the width of a load M1 at half its current, so cmo is the loads' gate
+* voltage when the output common mode equals vcm
+xd cmo cmo vdd vdd sg13_lv_pmos w=4u l=2u
+xdd cmd cmd vdd vdd sg13_lv_pmos w=4u l=2u
+
+.ends cmfb

@@ -1,0 +1,22 @@
+* integ_a1: first integrator of biquad A
+.subckt integ_a1 vdd vss ap an bp bn outp outn cmo cmi vcm vqb vbn rst rstb
+
+* TRANSCONDUCTORS
+xga vdd vss ap an outp outn cmi qfga vqb vbn gm_cell
+xgb vdd vss bp bn outp outn cmi qfgb vqb vbn gm_cell
+
+* COMMON-MODE LOOP
+xcmfb vdd vss outp outn vcm cmo vbn cmfb
+
+* QFG RESET
+xsa vdd vss qfga vqb rst rstb qfg_switch
+xsb vdd vss qfgb vqb rst rstb qfg_switch
+
+* INTEGRATING CAPACITORS
+* C2 = 4.62 pF differential, so 2C per side to vss, less about 0.1 pF of node parasitics
+xcp1 outp vss cap_cmim w=55.2u l=55.2u
+xcp2 outp vss cap_cmim w=55.2u l=55.2u
+xcn1 outn vss cap_cmim w=55.2u l=55.2u
+xcn2 outn vss cap_cmim w=55.2u l=55.2u
+
+.ends integ_a1

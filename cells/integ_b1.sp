@@ -1,0 +1,20 @@
+* integ_b1: first integrator of biquad B
+.subckt integ_b1 vdd vss ap an bp bn outp outn cmo cmi vcm vqb vbn rst rstb
+
+* TRANSCONDUCTORS
+xga vdd vss ap an outp outn cmi qfga vqb vbn gm_cell
+xgb vdd vss bp bn outp outn cmi qfgb vqb vbn gm_cell
+
+* COMMON-MODE LOOP
+xcmfb vdd vss outp outn vcm cmo vbn cmfb
+
+* QFG RESET
+xsa vdd vss qfga vqb rst rstb qfg_switch
+xsb vdd vss qfgb vqb rst rstb qfg_switch
+
+* INTEGRATING CAPACITORS
+* C2 = 1.91 pF differential, so 2C per side to vss, less about 0.1 pF of node parasitics
+xcp outp vss cap_cmim w=49.9u l=49.9u
+xcn outn vss cap_cmim w=49.9u l=49.9u
+
+.ends integ_b1
