@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/essgmf.toml
 
 include rtl/rtl.mk
@@ -12,13 +13,13 @@ sim: rtl
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
+# the pending list is printed whatever the verdict
 check: rtl test
-	$(SIGNOFF) run $(CONFIG)
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 test:
-	python3 tests/run.py
+	$(PYTHON) tests/run.py
 
 clean:
 	rm -rf build

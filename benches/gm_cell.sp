@@ -49,6 +49,11 @@ hn nn 0 vmn 1
 
 xdut vdd vss inp inn outp outn cmi qfg vqb vbn gm_cell
 
+* TEMPERATURE
+* read back for kT in the noise factor
+btemp kelvin 0 v=temper+273.15
+rtemp kelvin 0 1meg noisy=0
+
 .include fixture.sp
 
 .control
@@ -76,6 +81,7 @@ reset
 op
 let ig_m2_pa=1e12*(@n.xdut.xm2p.nsg13_lv_pmos[ige]+@n.xdut.xm2n.nsg13_lv_pmos[ige])
 print ig_m2_pa
+set kelvin=$&v(kelvin)
 * each analysis opens a new plot, so results travel between them as variables
 set ig_m2=$&ig_m2_pa
 alter vct acmag=1
@@ -102,5 +108,16 @@ ac lin 1 10 10
 let rout_mohm=1e-6*0.5/abs(i(vmp))
 let integ_gain_db=20*log10($gm*rout_mohm)
 print rout_mohm integ_gain_db
+
+* NOISE FACTOR
+* input-referred differential noise at 100 kHz against 4kT/Gm; the short-circuit
+* output currents come out as volts on np and nn, so v(np,nn) is twice Gm times vn
+alter vop acmag=0
+alter von acmag=0
+noise v(np,nn) vip dec 1 100k 1meg
+setplot previous
+let noise_factor=onoise_spectrum[0]^2/(16*1.380649e-23*$kelvin*$gm*1e-6)
+let vn_in_nv=1e9*onoise_spectrum[0]/(2*$gm*1e-6)
+print noise_factor vn_in_nv
 .endc
 .end

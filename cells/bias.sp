@@ -62,6 +62,8 @@ xm1r xr cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xm2r cmir vqb xr vdd sg13_lv_pmos w=4u l=0.5u
 xrq cmir vqb vss rppd w=0.5u l=86.5u
 xnq vqb vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
+* power-down: the replica's top is cut off, since its tail alone leaked 0.2 uA at fast_hot
+xpuq cmir en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * BIAS-GOOD COMPARATOR
 * 6 fingers and two of the trim bits against half a tail, so bias_ok rises once the
@@ -74,7 +76,8 @@ xsk1 pk12 trim1 cmp vss sg13_lv_nmos w=1u l=0.13u
 xpk2 pk21 pg vdd vdd sg13_lv_pmos w=1.2u l=2u ng=2
 xpk2c pk22 pcas pk21 vdd sg13_lv_pmos w=1.2u l=1u ng=2
 xsk2 pk22 trim2 cmp vss sg13_lv_nmos w=1u l=0.13u
-xnk cmp vbn vss vss sg13_lv_nmos w=8u l=2u
+xnk cmpk vbn vss vss sg13_lv_nmos w=8u l=2u
+xsk cmp en cmpk vss sg13_lv_nmos w=2u l=0.13u   ; opens in power-down, since xnk leaked 0.1 uA at fast_hot under the pull-up
 xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * FLAG BUFFER

@@ -2,9 +2,20 @@
 * The final amplitude and common mode come from the last period before wake_end.
 * For each entry of wake_starts, wake_amp holds the largest deviation in dB of the
 * amplitude ((max - min)/2 over one period, windows stepped by wake_step) from the
-* final one, and wake_cm the largest deviation in mV of the common mode.
+* final one, and wake_cm the largest deviation in mV of the common mode. A start
+* that leaves no whole window, or an end past the run, removes wake_vd, so the lines
+* below raise ngspice errors and void the run instead of leaving a stale figure.
 .control
+let wake_amp=0
+let wake_cm=0
+unlet wake_amp wake_cm
 let wake_last=wake_end-wake_period
+let wake_bad=(wake_end gt time[length(time)-1]*(1+1e-9)) or (wake_step le 0) or (wake_period le 0)
+let wake_bad=wake_bad or (vecmin(wake_starts) lt time[0]) or (vecmax(wake_starts) gt wake_last)
+if wake_bad
+  echo "Error: wake window is outside the run"
+  unlet wake_vd
+end
 meas tran wake_fmax max wake_vd from=$&wake_last to=$&wake_end
 meas tran wake_fmin min wake_vd from=$&wake_last to=$&wake_end
 meas tran wake_cfinal avg wake_vc from=$&wake_last to=$&wake_end

@@ -13,11 +13,16 @@ let tone_f2=6e6
 .endc
 .include ../../benches/measure/tones.sp
 .control
-print tone_a1 tone_a2 tone_ratio_db
+let a1_6m_mv=1000*tone_a1
+let a2_6m_mv=1000*tone_a2
+let ratio_6m_db=tone_ratio_db
+print a1_6m_mv a2_6m_mv ratio_6m_db
 let tone_f2=600e3
 .endc
 .include ../../benches/measure/tones.sp
 .control
-print tone_a1 tone_a2 tone_ratio_db
+let a2_600k_mv=1000*tone_a2
+let ratio_600k_db=tone_ratio_db
+print a2_600k_mv ratio_600k_db
 .endc
 .end

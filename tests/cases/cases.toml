@@ -1,0 +1,39 @@
+# Known answers for the project's own measurements in benches/measure.
+# expect: figure = [value, tolerance]; fails = true: the deck must raise an ngspice
+# error and print none of its figures; miss: a known failing case, listed and kept.
+
+[[case]]
+deck = "tones_known.sp"
+expect = { a1_6m_mv = [100.0, 0.05], a2_6m_mv = [1.0, 0.002], ratio_6m_db = [40.0, 0.01], a2_600k_mv = [3.0, 0.003], ratio_600k_db = [30.458, 0.01] }
+
+[[case]]
+deck = "tones_swapped.sp"
+expect = { ratio_swapped_db = [-40.0, 0.01] }
+
+[[case]]
+deck = "tones_missing.sp"
+fails = true
+figures = ["ratio_missing_db"]
+
+[[case]]
+deck = "tones_window.sp"
+fails = true
+figures = ["ratio_window_db"]
+
+[[case]]
+deck = "wake_known.sp"
+expect = { amp_from5_db = [0.1234, 0.003], cm_from5_mv = [1.642, 0.01], amp_from1_db = [0.672, 0.006], cm_from1_mv = [12.131, 0.02] }
+
+[[case]]
+deck = "wake_late.sp"
+expect = { amp_late20_db = [1.117, 0.005], cm_late20_mv = [5.0, 0.01], amp_late5_db = [1.117, 0.005], cm_late5_mv = [5.0, 0.01] }
+
+[[case]]
+deck = "wake_missing.sp"
+fails = true
+figures = ["amp_missing_db"]
+
+[[case]]
+deck = "wake_window.sp"
+fails = true
+figures = ["amp_window_db"]

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+# DEBIAN PACKAGES
+packages=()
+for tool in make patch rsync; do
+  command -v "$tool" >/dev/null || packages+=("$tool")
+done
+if ((${#packages[@]})); then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${packages[@]}"
+fi
+
+# TOOLS OF THE MACHINE IMAGE
+missing=0
+for tool in ngspice iverilog signoff /usr/bin/python3; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not installed" >&2
+    missing=1
+  fi
+done
+kit="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"
+if [ ! -d "$kit/libs.tech/ngspice" ]; then
+  echo "setup: the IHP SG13G2 kit is not at $kit" >&2
+  missing=1
+fi
+exit "$missing"
