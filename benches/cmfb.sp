@@ -29,6 +29,8 @@ vsn sign 0 0
 xin vcm inp inn sigp sign input_source
 
 * BIAS
+* The circuit is essgmf_core with its nets and wire loads, except that each
+* integrator's cmo-cmi tie runs through the loop break below.
 xbias vdd vss iref en enb trim2 trim1 trim0 vbn vcm vqb bias_ok bias
 xwbn vbn vss cparasitic c=60f
 xwcm vcm vss cparasitic c=60f
@@ -60,9 +62,11 @@ con outn vss 0.5p
 rvcm vcm vss 1meg
 
 * LOOP BREAKS
-* Each tie is a 0 V source for the AC runs and the branch current, a behavioural
-* source for the transient tones and a current source into cmo. Both behavioural
-* sources are zero at DC and in AC, so the operating point is that of the tied cell.
+* Each tie is a 0 V source (AC injection and branch current), a behavioural source
+* for the voltage tones and a current injection into cmo. The behavioural sources
+* are zero at DC and in AC, so the operating point is that of the tied cells. Every
+* loop has its own tones on a 125 kHz grid, so an 8 us window holds whole periods
+* of all of them and each loop's phasors see only its own injection.
 vza1 cmoa1 za1 dc 0 ac 0 0
 bza1 za1 cmia1 v=0.5m*(u(time-1u)-u(time-10u))*(sin(2*pi*0.625e6*time)+sin(2*pi*0.875e6*time)+sin(2*pi*1.125e6*time)+sin(2*pi*1.375e6*time)+sin(2*pi*1.75e6*time)+sin(2*pi*2.25e6*time)+sin(2*pi*2.875e6*time)+sin(2*pi*3.625e6*time))
 iza1 0 cmoa1 dc 0 ac 0 0
@@ -92,8 +96,9 @@ op
 .endc
 
 * A1 TIED
-* The series-injection runs are the plots ac1, ac3, ac5 and ac7, because the
-* deck runs no other AC analysis.
+* One loop injected at a time while the other three stay closed. The series
+* injection runs are the plots ac1, ac3, ac5 and ac7, because the deck runs no
+* other AC analysis.
 .control
 alter @vza1[acmag]=1
 ac dec 40 10k 100meg

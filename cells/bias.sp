@@ -56,12 +56,21 @@ xnvl vm vcm vs vss sg13_lv_nmos w=1.5u l=1.5u
 xrv vs vss vss rppd w=0.5u l=70u
 
 * VQB REPLICA
-* a gm_cell load at its tail current with its gate shifted by 45 kOhm, so vqb stays
-* 0.27 V below the loads' common-mode gate over process, temperature and trim
-xm1r xr cmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xm2r cmir vqb xr vdd sg13_lv_pmos w=4u l=0.5u
-xrq cmir vqb vss rppd w=0.5u l=86.5u
-xnq vqb vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
+* four gm_cell loads in parallel at four tail currents, with their gate shifted by
+* the drop on xrq, so vqb stays about 0.21 V below the loads' common-mode gate over
+* process, temperature and trim. Four, because vqb charges the eight QFG nodes (5 pF)
+* until release: at one load's current it was still 6 mV from its final value 1.4 us
+* after enable. The 0.21 V (from 0.27 V) balances the loads' margins at full swing,
+* M2 at slow_cold (32 mV) against M1 at fast_hot (39 mV).
+xm1r xr cmir vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xrq cmir vqb vss rppd w=2u l=65u
+xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+* opens in power-down, since the 64 um sink leaked 0.8 uA at fast_hot from the pull-up
+* xpuq; on the drain side, so it drops 20 mV of vqb's headroom but leaves the current
+xsq vqb en nq vss sg13_lv_nmos w=8u l=0.13u
+* 1 pF against the release edges' charge, which kicked the bare node by 17 mV
+xcq vqb vss cap_cmim w=26u l=26u
 * power-down: the replica's top is cut off, since its tail alone leaked 0.2 uA at fast_hot
 xpuq cmir en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
@@ -79,6 +88,26 @@ xsk2 pk22 trim2 cmp vss sg13_lv_nmos w=1u l=0.13u
 xnk cmpk vbn vss vss sg13_lv_nmos w=8u l=2u
 xsk cmp en cmpk vss sg13_lv_nmos w=2u l=0.13u   ; opens in power-down, since xnk leaked 0.1 uA at fast_hot under the pull-up
 xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* SUPPLY-RAMP DETECTOR
+* A rising supply drives C dV/dt through xcr into the diode xrd, and xrm mirrors it
+* 1:1 against a 0.3 uA copy at rampn. Above about 0.075 V/us (4 pF) rampn falls, ramp
+* rises and xrk holds bias_ok low, so the sequencer stays in reset until the supply
+* stops rising. A 10 us power-on ramp (0.12 V/us) gives 0.48 uA. Without it the tails
+* reached 80% of their current at a 0.6 V supply and the QFG nodes were released
+* with 0.6 V of ramp still to come. rampn has no added capacitance, so it rises
+* within 0.1 us of enable on a steady supply.
+xcr vdd rd cap_cmim w=52u l=52u
+xrd rd rd vss vss sg13_lv_nmos w=2u l=2u
+xrm rampn rd vss vss sg13_lv_nmos w=2u l=2u
+xrp rp1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
+xrpc rampn pcas rp1 vdd sg13_lv_pmos w=0.6u l=1u
+* long devices, since rampn moves slowly and a short inverter would draw crowbar current
+xrin ramp rampn vss vss sg13_lv_nmos w=0.3u l=1u
+xrip ramp rampn vdd vdd sg13_lv_pmos w=0.3u l=1u
+xrk okn ramp vss vss sg13_lv_nmos w=1u l=0.13u
+* power-down: rampn held at vdd, since with the copy and the mirror both off it floated
+xpur rampn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * FLAG BUFFER
 * long first stage, because cmp moves slowly and a short one would draw crowbar current

@@ -23,4 +23,11 @@ xtb sb vbn vss vss sg13_lv_nmos w=8u l=2u
 xd cmo cmo vdd vdd sg13_lv_pmos w=4u l=2u
 xdd cmd cmd vdd vdd sg13_lv_pmos w=4u l=2u
 
+* FEED-FORWARD CAPACITORS
+* 0.3 pF from each output to cmo put a zero near the cmo pole. Without them the
+* integ_a2 loop, the fastest of the four, had 43.7 deg at fast_hot with the QFG gates
+* tied. Each integrator's capacitors are 0.3 pF smaller per side to make up for them.
+xcfp outp cmo cap_cmim w=13.9u l=13.9u
+xcfn outn cmo cap_cmim w=13.9u l=13.9u
+
 .ends cmfb

@@ -13,10 +13,10 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C2 = 4.62 pF differential, so 2C per side to vss, less about 0.1 pF of node parasitics
-xcp1 outp vss cap_cmim w=55.2u l=55.2u
-xcp2 outp vss cap_cmim w=55.2u l=55.2u
-xcn1 outn vss cap_cmim w=55.2u l=55.2u
-xcn2 outn vss cap_cmim w=55.2u l=55.2u
+* C2 = 4.62 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
+xcp1 outp vss cap_cmim w=54.3u l=54.3u
+xcp2 outp vss cap_cmim w=54.3u l=54.3u
+xcn1 outn vss cap_cmim w=54.3u l=54.3u
+xcn2 outn vss cap_cmim w=54.3u l=54.3u
 
 .ends integ_a1

@@ -13,8 +13,8 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C1 = 1.35 pF differential, so 2C per side to vss, less about 0.1 pF of node parasitics
-xcp outp vss cap_cmim w=41.7u l=41.7u
-xcn outn vss cap_cmim w=41.7u l=41.7u
+* C1 = 1.35 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
+xcp outp vss cap_cmim w=39.3u l=39.3u
+xcn outn vss cap_cmim w=39.3u l=39.3u
 
 .ends integ_a2

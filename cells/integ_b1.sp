@@ -13,8 +13,8 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C2 = 1.91 pF differential, so 2C per side to vss, less about 0.1 pF of node parasitics
-xcp outp vss cap_cmim w=49.9u l=49.9u
-xcn outn vss cap_cmim w=49.9u l=49.9u
+* C2 = 1.91 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
+xcp outp vss cap_cmim w=47.9u l=47.9u
+xcn outn vss cap_cmim w=47.9u l=47.9u
 
 .ends integ_b1

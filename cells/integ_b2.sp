@@ -13,10 +13,10 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C1 = 3.27 pF differential, so 2C per side to vss, less the 0.5 pF output load and about 0.1 pF of node parasitics
-xcp1 outp vss cap_cmim w=44.5u l=44.5u
-xcp2 outp vss cap_cmim w=44.5u l=44.5u
-xcn1 outn vss cap_cmim w=44.5u l=44.5u
-xcn2 outn vss cap_cmim w=44.5u l=44.5u
+* C1 = 3.27 pF differential, so 2C per side to vss, less the 0.5 pF output load, the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
+xcp1 outp vss cap_cmim w=43.4u l=43.4u
+xcp2 outp vss cap_cmim w=43.4u l=43.4u
+xcn1 outn vss cap_cmim w=43.4u l=43.4u
+xcn2 outn vss cap_cmim w=43.4u l=43.4u
 
 .ends integ_b2

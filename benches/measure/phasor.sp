@@ -1,10 +1,11 @@
 * TONE PHASORS
 * Correlates phasor_signal with cosine and sine at each of the two or more
-* frequencies in phasor_freq over [phasor_from, phasor_to], which must lie inside the run and hold a whole
-* number of periods of every tone. Leaves the complex vector phasor_value, whose
-* magnitude is the tone's peak amplitude and whose angle is its phase against
-* cos(2 pi f time). A bad window removes phasor_signal, so the lines below raise
-* ngspice errors and void the run instead of leaving a stale value.
+* frequencies in phasor_freq over [phasor_from, phasor_to], which must lie inside
+* the run and hold a whole number of periods of every tone. Leaves the complex
+* vector phasor_value, whose magnitude is each tone's peak amplitude and whose
+* angle is its phase against cos(2 pi f time). A bad window removes phasor_signal,
+* so the lines below raise ngspice errors and void the run instead of leaving a
+* stale value.
 .control
 let phasor_value=0
 unlet phasor_value
@@ -37,5 +38,7 @@ while phasor_k < phasor_n
   let phasor_im[phasor_k]=-2/phasor_span*phasor_is
   let phasor_k=phasor_k+1
 end
-let phasor_value=phasor_re+j(phasor_im)
+if phasor_bad eq 0
+  let phasor_value=phasor_re+j(phasor_im)
+end
 .endc

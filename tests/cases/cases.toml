@@ -37,3 +37,38 @@ figures = ["amp_missing_db"]
 deck = "wake_window.sp"
 fails = true
 figures = ["amp_window_db"]
+
+[[case]]
+deck = "phasor_known.sp"
+expect = { amp_1m_mv = [100.0, 0.01], phase_1m_rad = [0.5, 0.001], amp_1m125_mv = [20.0, 0.01], phase_1m125_rad = [-1.5708, 0.001] }
+
+[[case]]
+deck = "phasor_window.sp"
+fails = true
+figures = ["amp_window_mv"]
+
+[[case]]
+deck = "loop_known.sp"
+expect = { pm_known_deg = [52.126, 0.05], fc_known_mhz = [1.2302, 0.002] }
+
+[[case]]
+deck = "loop_tones.sp"
+expect = { pm_tones_deg = [52.157, 0.1], fc_tones_mhz = [1.2281, 0.003] }
+
+[[case]]
+deck = "loop_worst_first.sp"
+expect = { pm_first_deg = [30.9, 0.05], fc_first_mhz = [1.0715, 0.001] }
+
+[[case]]
+deck = "loop_worst_last.sp"
+expect = { pm_last_deg = [27.9, 0.05], fc_last_mhz = [11.749, 0.01] }
+
+[[case]]
+deck = "loop_flat.sp"
+fails = true
+figures = ["pm_flat_deg"]
+
+[[case]]
+deck = "loop_missing.sp"
+fails = true
+figures = ["pm_missing_deg"]

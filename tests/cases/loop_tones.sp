@@ -49,3 +49,4 @@ let fc_tones_mhz=loop_fc_hz/1e6
 print pm_tones_deg fc_tones_mhz
 .endc
 .end
+.end

@@ -29,3 +29,27 @@ A 12u/1u upper device gave 39 dB but left the pair's upper device 30 mV into tri
 ## bias_ok stuck at its threshold
 
 The first bias-good comparator compared 0.9 of half the tail bias with a half-width tail, and width effects put the two currents within 1%, so cmp sat at mid-rail. The comparator now uses finger-matched copies and trips at 75 to 80% of the final tail current.
+
+## QFG nodes released 20 mV from their bias
+
+The qfg bench (release edges of 50 ps to 5 ns, skew of -1 to +1 ns) gave up to 19.8 mV at tt against the 10 mV row. Two causes: vqb came from one load replica at one tail current behind 45 kOhm, so with the eight tied QFG nodes (5 pF) on it it was still 6 mV from its final value 1.4 us after enable; and the bare node (about 0.15 pF) took the release edges' charge as a 17 mV kick when the edges were skewed. The replica now runs four loads at four tail currents behind a quarter of the resistance (21 uW more), and 1 pF of MIM holds vqb. The worst node error is 1.4 mV at tt.
+
+## QFG nodes released 160 mV from their bias at power-on
+
+The startup bench (supply ramped from 0 to 1.2 V in 10 us, en tied to it) left every QFG node 144 to 175 mV above vqb at 20 us. The tails reached 80% of their current at a 0.6 V supply, so bias_ok rose and the sequencer released the nodes at 6.2 us with 0.5 V of ramp still to come; vqb followed the supply and the floating nodes did not. Gating on the tail current cannot see the supply, and a level detector built from threshold voltages cannot tell 1.0 V from 1.2 V over corners. A supply-ramp detector now holds bias_ok low while vdd rises faster than about 0.075 V/us: 4 pF from vdd into a diode, mirrored against a 0.3 uA copy. At tt release comes at 11.6 us and the nodes sit within 0.13 mV of vqb at 20 us. The detector would also drop bias_ok on a fast supply step or ripple (12 mV at 1 MHz reaches the threshold), which resets the sequencer and ties the gates again; that case has no bench yet and is listed.
+
+## CMFB loop of integ_a2 at 43.7 degrees
+
+The cmfb bench gave the integ_a2 loop, the fastest of the four (3.4 MHz, the smallest capacitors), 46.5 deg at tt and 43.7 deg at fast_hot with the QFG gates tied, where the row asks for 45. Its second pole sits at cmo, which carries the four load gates and, while the gates are tied, both C_2 capacitors in full. 0.3 pF from each output to cmo now adds a zero near that pole, and every integrator's capacitors are 0.3 pF smaller per side to keep the cutoff. The worst loop is 57.4 deg at fast_hot (integ_b1, tied).
+
+## QFG device M2 in triode at slow_cold
+
+With vqb 0.27 V below the loads' gate, M2 on the output that swings high had -11 mV of margin at slow_cold while M1 kept 90 mV at every corner. The vqb replica's resistor now drops about 0.21 V, which gives M2 33 mV at slow_cold and leaves M1 39 mV at fast_hot (gm_cell bench, --schematic).
+
+## Input pair upper device: the trade with integrator gain
+
+pair_saturation stays 28 mV short at fast_hot with the input common mode 30 mV high. A 4u/1u upper device (W/L 4 in place of 8, vcm replica alike) gave +9 mV there, but the pair's output resistance halved and the integrator gain fell to 29.0 dB at fast_hot, under its 30 dB row, so the 8u/1u device stays. The earlier 12u/1u device was the first attempt (-30 mV at the common mode itself).
+
+## Power-down current from the bigger vqb replica
+
+The four-fold vqb sink leaked 0.8 uA at fast_hot through the power-down pull-up on the replica's top, and the pd bench gave 1.26 uA against the 1 uA row. A switch in the sink's drain now opens in power-down (0.40 uA at fast_hot). The same change holds the ramp detector's rampn at vdd in power-down: with both its devices off it floated, and the wake bench's operating point at slow_cold stopped converging.
