@@ -13,9 +13,14 @@ sim: rtl
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# the pending list is printed whatever the verdict
+# signoff run, whole, on every configuration in signoff/ (the limits files are
+# included by them); the pending list is printed whatever the verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: rtl test
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 test:

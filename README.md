@@ -34,7 +34,7 @@ Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 | ready | out | 1 once the output is settled |
 | bias_ok | out | 1 once the tails carry about 80% of their current |
 
-The clock must keep running while en is high. The sequencer refreshes every QFG node for one clock in 1024, and without the refresh the gate tunnelling moves the nodes (0.044 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
+The clock must keep running while en is high. The sequencer refreshes every QFG node for one clock in 1024, and without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
 
 ## Use
 
