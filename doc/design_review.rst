@@ -63,7 +63,7 @@ Faults found by reading the plan and the specification, each with its failing ca
      - The wake and function benches measure the fall of qfg_rst and the rise of ready, and the run fails if either never comes. Project rows hold both within 5 us and the output inside its wake limits from the moment ready rises.
      - wake_release, wake_ready, wake_amplitude_at_ready, wake_cm_at_ready and function_ready rows at every corner.
    * - 11
-     - If the clock stops after ready, the QFG nodes drift by about 0.1 mV/us at fast_hot while ready stays high.
+     - If the clock stops after ready, the QFG nodes drift (the plan estimated 0.1 mV/us at fast_hot; the gm_cell bench gives 0.04 mV/us) while ready stays high.
      - Serious
      - The pin table states that clk must run whenever en is high. The no-clock mode is limited to a clock that has been absent since enable.
      - README pin table. The hold transient with the refresh off (pending) will show the drift.

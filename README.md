@@ -12,11 +12,30 @@ essgmf is a fully differential fourth-order Butterworth gm-C low-pass filter wit
 
 ## Results
 
-First transistor-level cut, every figure from the schematic (no block is drawn yet), with trim at mid-code. "Run" names the bench of `signoff run signoff/essgmf.toml`. The worst corner is the worst of tt, slow_cold and fast_hot.
+First transistor-level cut, every figure from the schematic (no block is drawn yet), with trim at mid-code, from one whole `signoff run signoff/essgmf.toml` (CI's run of this commit's benches, SIGNOFF OPEN). "Run" names the bench. The worst corner is the worst of tt, slow_cold and fast_hot; the -3 dB row also crosses -40, 27 and 85 C at each corner.
 
-| figure | specification | tt | worst corner | run |
-|---|---|---|---|---|
-RESULTS_TABLE
+| figure | specification | tt | worst corner | run | view |
+|---|---|---|---|---|---|
+| -3 dB frequency (tt over -40/27/85 C) | 0.7 to 1.4 MHz | 0.976 MHz at 27 C (0.883 to 1.091) | 0.758 MHz, slow_cold at 85 C | ac | schematic |
+| DC gain | -1 to +1 dB | -0.28 dB | -0.37 dB, fast_hot | ac | schematic |
+| DC gain, input common mode vcm +/- 30 mV (own row) | -1 to +1 dB | -0.33 dB | -0.37 dB, fast_hot | ac | schematic |
+| HD3, 200 mVpp differential at 200 kHz | at most -35 dBc | -50.9 dBc | -48.8 dBc, slow_cold | hd3 | schematic |
+| output noise, 1 kHz to 2 MHz | at most 300 uV rms (stretch 200) | 237 uV rms (stretch 200 missed) | tt only | noise | schematic |
+| supply power | at most 270 uW | 215.8 uW | tt only | power | schematic |
+| power-down current | at most 1 uA | 0.012 uA | 0.40 uA, fast_hot | pd | schematic |
+| wake: amplitude error from 5 us (from 2 us) | at most 1 dB | 0.00001 dB (0.0026) | 0.00007 dB, fast_hot (0.0068, slow_cold) | wake | schematic |
+| wake: common-mode error from 5 us (from 2 us) | at most 10 mV | 0.24 mV (0.24) | 0.25 mV, slow_cold (0.25) | wake | schematic |
+| qfg_rst release / ready after enable (own rows) | at most 5 us | 1.38 / 3.25 us | 1.44 / 3.32 us, slow_cold | wake | schematic |
+| two-tone rejection, 6 MHz against 200 kHz | at least 40 dB | 62.8 dB | 60.6 dB, fast_hot | function | schematic |
+| CMFB phase margin, 4 loops, gates tied and released | at least 45 deg | 58.2 deg | 57.5 deg, fast_hot | cmfb | schematic |
+| QFG node error through the release edges | at most 10 mV | 0.62 mV | 0.93 mV, slow_cold | qfg | schematic |
+| start-up: output common mode 10 us after a 10 us ramp | at most 25 mV | 7.8 mV | 11.0 mV, fast_hot | startup | schematic |
+| start-up: QFG node error / ready time (own rows) | at most 10 mV / 15 us | 0.12 mV / 13.5 us | 0.39 mV / 13.6 us, fast_hot | startup | schematic |
+| integrator DC gain (own row) | at least 30 dB | 36.0 dB | 33.8 dB, fast_hot | gm_cell | schematic |
+| saturation margins at full swing: tail, M1, M2 (own rows) | at least 0 mV | 41 / 43 / 107 mV | 4.8 mV tail and 38 mV M1, fast_hot; 33 mV M2, slow_cold | gm_cell | schematic |
+| input pair upper device margin (own row) | at least 0 mV | 65 mV | **-28 mV, fast_hot, vcm + 30 mV (unmet)** | gm_cell | schematic |
+| untrimmed output offset, 30 seeds | reported | 6.8 mV sigma | tt only | offset | schematic |
+| model against transistors, f3db | at most 5% | not built |  | model | model (not built) |
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 
@@ -32,7 +51,7 @@ Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 | clk | in | 16 MHz, to the sequencer; must run whenever en is high |
 | trim2..0 | in | static, 100 is nominal |
 | ready | out | 1 once the output is settled |
-| bias_ok | out | 1 once the tails carry about 80% of their current |
+| bias_ok | out | 1 once the tails carry about 80% of their current and the supply has stopped rising (slope under about 0.075 V/us) |
 
 The clock must keep running while en is high. The sequencer refreshes every QFG node for one clock in 1024, and without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
 
