@@ -4,8 +4,9 @@
 * the run and hold a whole number of periods of every tone. Leaves the complex
 * vector phasor_value, whose magnitude is each tone's peak amplitude and whose
 * angle is its phase against cos(2 pi f time). A bad window removes phasor_signal,
-* so the lines below raise ngspice errors and void the run instead of leaving a
-* stale value.
+* so the lines below raise ngspice errors and void the run, and phasor_value is set
+* only when every tone's two integrals were measured, so a missing signal leaves it
+* unset instead of zero.
 .control
 let phasor_value=0
 unlet phasor_value
@@ -25,6 +26,7 @@ end
 let phasor_re=vector(phasor_n)
 let phasor_im=vector(phasor_n)
 let phasor_k=0
+let phasor_done=0
 while phasor_k < phasor_n
   let phasor_w=2*pi*phasor_freq[phasor_k]
   let phasor_c=phasor_signal*cos(phasor_w*time)
@@ -36,9 +38,10 @@ while phasor_k < phasor_n
   meas tran phasor_is integ phasor_s from=$&phasor_from to=$&phasor_to
   let phasor_re[phasor_k]=2/phasor_span*phasor_ic
   let phasor_im[phasor_k]=-2/phasor_span*phasor_is
+  let phasor_done=phasor_done+1+0*phasor_ic+0*phasor_is
   let phasor_k=phasor_k+1
 end
-if phasor_bad eq 0
+if (phasor_bad eq 0) and (phasor_done eq phasor_n)
   let phasor_value=phasor_re+j(phasor_im)
 end
 .endc

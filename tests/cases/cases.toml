@@ -48,6 +48,11 @@ fails = true
 figures = ["amp_window_mv"]
 
 [[case]]
+deck = "phasor_missing.sp"
+fails = true
+figures = ["amp_missing_mv"]
+
+[[case]]
 deck = "loop_known.sp"
 expect = { pm_known_deg = [52.126, 0.05], fc_known_mhz = [1.2302, 0.002] }
 
