@@ -61,13 +61,14 @@ xrv vs vss vss rppd w=0.5u l=70u
 * process, temperature and trim. Four, because vqb charges the eight QFG nodes (5 pF)
 * until release: at one load's current it was still 6 mV from its final value 1.4 us
 * after enable. The 0.21 V (from 0.27 V) balances the loads' margins at full swing,
-* M2 at slow_cold (32 mV) against M1 at fast_hot (39 mV).
+* M2 at slow_cold (33 mV) against M1 at fast_hot (38 mV), gm_cell bench.
 xm1r xr cmir vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xrq cmir vqb vss rppd w=2u l=65u
 xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
 * opens in power-down, since the 64 um sink leaked 0.8 uA at fast_hot from the pull-up
-* xpuq; on the drain side, so it drops 20 mV of vqb's headroom but leaves the current
+* xpuq; on the drain side, so it takes about 20 mV of vqb's headroom (24 uA through
+* roughly 1 kOhm, an estimate) but leaves the current
 xsq vqb en nq vss sg13_lv_nmos w=8u l=0.13u
 * 1 pF against the release edges' charge, which kicked the bare node by 17 mV
 xcq vqb vss cap_cmim w=26u l=26u
@@ -95,8 +96,8 @@ xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * rises and xrk holds bias_ok low, so the sequencer stays in reset until the supply
 * stops rising. A 10 us power-on ramp (0.12 V/us) gives 0.48 uA. Without it the tails
 * reached 80% of their current at a 0.6 V supply and the QFG nodes were released
-* with 0.6 V of ramp still to come. rampn has no added capacitance, so it rises
-* within 0.1 us of enable on a steady supply.
+* with about 0.5 V of ramp still to come. rampn has no added capacitance, so on a steady
+* supply it does not hold bias_ok back: the wake bench's release time stayed 1.38 us.
 xcr vdd rd cap_cmim w=52u l=52u
 xrd rd rd vss vss sg13_lv_nmos w=2u l=2u
 xrm rampn rd vss vss sg13_lv_nmos w=2u l=2u

@@ -36,7 +36,7 @@ The qfg bench (release edges of 50 ps to 5 ns, skew of -1 to +1 ns) gave up to 1
 
 ## QFG nodes released 160 mV from their bias at power-on
 
-The startup bench (supply ramped from 0 to 1.2 V in 10 us, en tied to it) left every QFG node 144 to 175 mV above vqb at 20 us. The tails reached 80% of their current at a 0.6 V supply, so bias_ok rose and the sequencer released the nodes at 6.2 us with 0.5 V of ramp still to come; vqb followed the supply and the floating nodes did not. Gating on the tail current cannot see the supply, and a level detector built from threshold voltages cannot tell 1.0 V from 1.2 V over corners. A supply-ramp detector now holds bias_ok low while vdd rises faster than about 0.075 V/us: 4 pF from vdd into a diode, mirrored against a 0.3 uA copy. At tt release comes at 11.6 us and the nodes sit within 0.13 mV of vqb at 20 us. The detector would also drop bias_ok on a fast supply step or ripple (12 mV at 1 MHz reaches the threshold), which resets the sequencer and ties the gates again; that case has no bench yet and is listed.
+The startup bench (supply ramped from 0 to 1.2 V in 10 us, en tied to it) left every QFG node 144 to 175 mV above vqb at 20 us. The tails reached 80% of their current at a 0.6 V supply, so bias_ok rose and the sequencer released the nodes at 6.2 us with 0.5 V of ramp still to come; vqb followed the supply and the floating nodes did not. Gating on the tail current cannot see the supply, and a level detector built from threshold voltages cannot tell 1.0 V from 1.2 V over corners. A supply-ramp detector now holds bias_ok low while vdd rises faster than about 0.075 V/us: 4 pF from vdd into a diode, mirrored against a 0.3 uA copy. At tt release comes at 11.6 us and the nodes sit within 0.13 mV of vqb at 20 us. The detector would also drop bias_ok on a fast supply step or ripple (by estimate, 12 mV at 1 MHz reaches the threshold), which resets the sequencer and ties the gates again; that case has no bench yet and is listed.
 
 ## CMFB loop of integ_a2 at 43.7 degrees
 
