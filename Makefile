@@ -3,6 +3,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/essgmf.toml
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 .PHONY: all sim check test clean
 
@@ -17,7 +18,7 @@ sim: rtl
 # included by them); the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl test
+check: rtl layout test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

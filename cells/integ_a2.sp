@@ -13,8 +13,12 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C1 = 1.35 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
-xcp outp vss cap_cmim w=39.3u l=39.3u
-xcn outn vss cap_cmim w=39.3u l=39.3u
+* C1 = 1.35 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics.
+* Two units a side, since the kit's Magic generator draws no MIM side over 30 um; 27.72 um
+* keeps the 2.35 pF of one 39.3 um square within 0.1%, its larger perimeter included.
+xcp1 outp vss cap_cmim w=27.72u l=27.72u
+xcp2 outp vss cap_cmim w=27.72u l=27.72u
+xcn1 outn vss cap_cmim w=27.72u l=27.72u
+xcn2 outn vss cap_cmim w=27.72u l=27.72u
 
 .ends integ_a2
