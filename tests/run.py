@@ -11,9 +11,15 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 TIMEOUT_S = 300
 
 
-def run_deck(deck):
+# A case runs an ngspice deck, or a script with its arguments (script, args),
+# for which a non-zero exit counts as the error.
+def run_deck(case):
+    if "script" in case:
+        command = [sys.executable, case["script"], *case.get("args", [])]
+    else:
+        command = ["ngspice", "-b", case["deck"]]
     result = subprocess.run(
-        ["ngspice", "-b", deck],
+        command,
         cwd=CASES,
         capture_output=True,
         text=True,
@@ -26,20 +32,28 @@ def run_deck(deck):
         if match:
             figures.setdefault(match.group(1), []).append(match.group(2))
     errors = [line for line in log.splitlines() if line.startswith("Error")]
+    if "script" in case and result.returncode != 0:
+        errors.append(f"exit code {result.returncode}")
     return result.returncode, figures, errors
+
+
+def label(case):
+    if "script" in case:
+        return " ".join([case["script"], *case.get("args", [])])
+    return case["deck"]
 
 
 # A failing case passes only on an ngspice error with none of its figures printed.
 def judge(case):
     try:
-        code, figures, errors = run_deck(case["deck"])
+        code, figures, errors = run_deck(case)
     except (subprocess.TimeoutExpired, FileNotFoundError) as failure:
         return [f"could not run: {failure}"]
 
     problems = []
     if case.get("fails"):
         if not errors:
-            problems.append("ngspice reported no error")
+            problems.append("no error was reported")
         for name in case.get("figures", []):
             if name in figures:
                 problems.append(f"{name} was printed ({figures[name][0]})")
@@ -71,13 +85,13 @@ def main():
         problems = judge(case)
         if not problems:
             passed += 1
-            print(f"pass  {case['deck']}")
+            print(f"pass  {label(case)}")
         elif "miss" in case:
             missed += 1
-            print(f"miss  {case['deck']}: {'; '.join(problems)} (listed: {case['miss']})")
+            print(f"miss  {label(case)}: {'; '.join(problems)} (listed: {case['miss']})")
         else:
             failed += 1
-            print(f"FAIL  {case['deck']}: {'; '.join(problems)}")
+            print(f"FAIL  {label(case)}: {'; '.join(problems)}")
     print(f"{passed} passed, {failed} failed, {missed} listed misses")
     return 1 if failed else 0
 

@@ -1,6 +1,7 @@
 # Known answers for the project's own measurements in benches/measure.
 # expect: figure = [value, tolerance]; fails = true: the deck must raise an ngspice
-# error and print none of its figures; miss: a known failing case, listed and kept.
+# error (a script must exit non-zero) and print none of its figures; miss: a known
+# failing case, listed and kept. A script case runs script with args instead of a deck.
 
 [[case]]
 deck = "tones_known.sp"
@@ -77,3 +78,41 @@ figures = ["pm_flat_deg"]
 deck = "loop_missing.sp"
 fails = true
 figures = ["pm_missing_deg"]
+
+# Kit-rule measurement on layouts that kit_rules_case.py draws: the latch-up
+# distance (N+ in a well and p+ without a contact must not count) and the
+# smallest space beside each class of wide line, with the shapes in both orders.
+[[case]]
+script = "kit_rules_case.py"
+args = ["near_first"]
+expect = { lu_max_um = [12.0, 0.05], m1_wide_lines = [1, 0], m1_wide_space_um = [0.25, 0.001], mx_wide_lines = [4, 0], mx_wide_space_um = [0.3, 0.001], wide10_wide_lines = [1, 0], wide10_wide_space_um = [0.7, 0.001], tm2_wide_lines = [1, 0], tm2_wide_space_um = [5.5, 0.001] }
+
+[[case]]
+script = "kit_rules_case.py"
+args = ["far_first"]
+expect = { lu_max_um = [12.0, 0.05], m1_wide_space_um = [0.25, 0.001], mx_wide_space_um = [0.3, 0.001], wide10_wide_space_um = [0.7, 0.001], tm2_wide_space_um = [5.5, 0.001] }
+
+[[case]]
+script = "kit_rules_case.py"
+args = ["no_tie"]
+fails = true
+figures = ["lu_max_um"]
+
+[[case]]
+script = "kit_rules_case.py"
+args = ["missing"]
+fails = true
+figures = ["lu_max_um"]
+
+[[case]]
+script = "kit_rules_case.py"
+args = ["garbled"]
+fails = true
+figures = ["lu_max_um"]
+
+# a netlist that does not define the GDS's top cell
+[[case]]
+script = "kit_rules_case.py"
+args = ["other_netlist"]
+fails = true
+figures = ["lu_max_um"]
