@@ -116,3 +116,22 @@ script = "kit_rules_case.py"
 args = ["other_netlist"]
 fails = true
 figures = ["lu_max_um"]
+
+# Area estimate on the design that area_case.py writes: the drawn cell is
+# counted from its schematic, not from the netlist's extracted copy.
+[[case]]
+script = "area_case.py"
+args = ["known"]
+expect = { integ_a2_um2 = [5000.0, 0.1], estimated_um2 = [9518.0, 0.1], total_um2 = [14518.0, 0.1] }
+
+[[case]]
+script = "area_case.py"
+args = ["missing_gds"]
+fails = true
+figures = ["total_um2"]
+
+[[case]]
+script = "area_case.py"
+args = ["no_bias"]
+fails = true
+figures = ["total_um2"]
