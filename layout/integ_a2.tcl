@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ_a2.tcl
-# Writes build/gds/integ_a2.gds. Coordinates are in um.
-
 # SIZES
 # Each entry is one drawn finger (w l). A schematic device of ng=2 or of
 # twice the finger width is drawn as two fingers, which LVS merges.
@@ -30,12 +26,13 @@ drc off
 load integ_a2
 
 # GRID AND SHAPES
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+# Coordinates are in um, on the 5 nm grid.
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [q $x1] [q $y1] [q $x2] [q $y2]
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
@@ -98,7 +95,7 @@ proc place {name x y} {
     lassign [probe $name] cbox labels
     lassign $cbox cx1 cy1 cx2 cy2
     select cell $name
-    move to [q [expr {$x}]] [q [expr {$y}]]
+    move to [grid [expr {$x}]] [grid [expr {$y}]]
     select clear
     set dx [expr {$x - $cx1}]
     set dy [expr {$y - $cy1}]
@@ -259,7 +256,7 @@ proc port_label {net bandname} {
     global reach band
     set x [lindex [lsort -real $reach($bandname,$net)] 0]
     set y $band($bandname,$net)
-    box [q [expr {$x - 0.1}]] [q [expr {$y - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$y + 0.1}]]
+    box [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net c metal3
     port make
 }
@@ -268,6 +265,8 @@ proc port_label {net bandname} {
 # Rows bottom to top: A nMOS tails, B nMOS inputs and CMFB pairs, C pMOS QFG
 # devices, CMFB diodes and switches, D pMOS loads; then the two capacitor rows.
 # Each row is centred on its source/drain line, with a band below and above.
+# outp and outn never run on neighbouring tracks or spines, which would put
+# their coupling across the integrating capacitors.
 proc width {size} { return [lindex $size 0] }
 proc maxw {args} { return [tcl::mathfunc::max {*}[lmap s $args {width $s}]] }
 
@@ -281,11 +280,11 @@ set y [band A_hi $y 1 {vbn ga_sp ga_sn gb_sp gb_sn sa sb}]
 set y [band B_lo [expr {$y + 0.3}] 1 {vss ga_sp ga_sn gb_sp gb_sn sa sb ga_iap ga_ian gb_iap gb_ian}]
 set row(B) [expr {$y + [maxw $gm(upper) $gm(lower) $cm(pair)] / 2 + 0.8}]
 set y [expr {$row(B) + [maxw $gm(upper) $gm(lower) $cm(pair)] / 2 + 0.8}]
-set y [band B_hi $y 1 {ap an bp bn vcm outp outn cmd cmo vss}]
+set y [band B_hi $y 1 {ap an bp bn outp vcm outn cmd cmo vss}]
 set tie(B) [expr {$y + 0.3}]
 set well(y1) [expr {$y + 1.8}]
 set tie(C) [expr {$well(y1) + 0.7}]
-set y [band C_lo [expr {$tie(C) + 0.3}] 1 {vdd outp outn cmo cmd rst rstb}]
+set y [band C_lo [expr {$tie(C) + 0.3}] 1 {vdd outp cmd outn cmo rst rstb}]
 set row(C) [expr {$y + [maxw $gm(m2) $cm(diode)] / 2 + 0.8}]
 set y [expr {$row(C) + [maxw $gm(m2) $cm(diode)] / 2 + 0.8}]
 set y [band C_hi $y 1 {vdd ga_xp ga_xn gb_xp gb_xn qfga qfgb vqb}]
@@ -297,15 +296,13 @@ set tie(D) [expr {$y + 0.2}]
 set well(y2) [expr {$tie(D) + 0.7}]
 set y [band CAP_lo [expr {$well(y2) + 0.5}] 1 {qfga qfgb cmi cmo}]
 set caprow(1) [expr {$y + 2.0}]
-set y [band CAP_mid [expr {$caprow(1) + [tcl::mathfunc::max $gm(c2) $cm(cf)] + 1.2 + 2.5}] 1 {outp outn vss}]
+set y [band CAP_mid [expr {$caprow(1) + [tcl::mathfunc::max $gm(c2) $cm(cf)] + 1.2 + 2.5}] 1 {outp vss outn}]
 set caprow(2) [expr {$y + 2.5}]
-
-puts "ROWS [array get row] TIES [array get tie] CAPS [array get caprow]"
 
 # x: resistors, spine zone, then the blocks
 set spinezone 7.0
 set nextspine $spinezone
-foreach net {ga_sp ga_sn gb_sp gb_sn vss vdd outp outn cmi} {
+foreach net {ga_sp ga_sn gb_sp gb_sn outp vss outn vdd cmi} {
     spine $net $nextspine
     set nextspine [expr {$nextspine + 0.6}]
 }
@@ -322,10 +319,23 @@ proc fingers {x yc items} {
     return $x
 }
 
+# the same row ending at xr: placed once to find its span, then again
+proc fingers_right {xr yc items} {
+    global gap
+    set span [expr {[fingers 0 $yc $items] - $gap}]
+    foreach item $items {
+        select cell [lindex $item 0]
+        delete
+    }
+    select clear
+    return [fingers [expr {$xr - $gap - $span}] $yc $items]
+}
+
 # GM_CELL
 # Input and tail fingers in ABBA order between dummies, loads likewise; the
-# two M2 devices side by side next to the cut-off device.
-proc gm_block {p x inp inn qfg} {
+# two M2 devices side by side next to the cut-off device, on the side of the
+# block given, where its QFG switch sits.
+proc gm_block {p x inp inn qfg side} {
     global gm row spine
     set right $x
 
@@ -377,24 +387,6 @@ proc gm_block {p x inp inn qfg} {
     drop ${p}_nl S ${p}_sn B_lo
     foreach f {dua dub dla dlb} { foreach t {D G S} { drop ${p}_$f $t vss B_lo } }
 
-    # QFG devices and the cut-off device
-    set end [fingers $x $row(C) [list \
-        [list ${p}_d2a pmos $gm(m2) bottom] \
-        [list ${p}_m2p pmos $gm(m2) top] \
-        [list ${p}_m2n pmos $gm(m2) top] \
-        [list ${p}_d2b pmos $gm(m2) bottom] \
-        [list ${p}_cut pmos $gm(cut) bottom]]]
-    set right [tcl::mathfunc::max $right $end]
-    drop ${p}_m2p D outp C_lo
-    drop ${p}_m2p S ${p}_xp C_hi
-    drop ${p}_m2n D outn C_lo
-    drop ${p}_m2n S ${p}_xn C_hi
-    foreach f {m2p m2n} { drop ${p}_$f G $qfg C_hi }
-    foreach f {d2a d2b} { foreach t {D G S} { drop ${p}_$f $t vdd C_lo } }
-    drop ${p}_cut D $qfg C_hi 0.6
-    drop ${p}_cut G vdd C_hi
-    drop ${p}_cut S vqb C_hi 0.6
-
     # loads M1
     set end [fingers $x $row(D) [list \
         [list ${p}_d1a pmos $gm(m1) top] \
@@ -411,6 +403,30 @@ proc gm_block {p x inp inn qfg} {
         drop ${p}_$f S vdd D_hi
     }
     foreach f {d1a d1b} { foreach t {D G S} { drop ${p}_$f $t vdd D_hi } }
+
+    # QFG devices and the cut-off device, at the side nearer the switches
+    set items [list \
+        [list ${p}_d2a pmos $gm(m2) bottom] \
+        [list ${p}_m2p pmos $gm(m2) top] \
+        [list ${p}_m2n pmos $gm(m2) top] \
+        [list ${p}_d2b pmos $gm(m2) bottom] \
+        [list ${p}_cut pmos $gm(cut) bottom]]
+    if {$side eq "left"} {
+        set items [lreverse $items]
+        set end [fingers $x $row(C) $items]
+    } else {
+        set end [fingers_right $right $row(C) $items]
+    }
+    set right [tcl::mathfunc::max $right $end]
+    drop ${p}_m2p D outp C_lo
+    drop ${p}_m2p S ${p}_xp C_hi
+    drop ${p}_m2n D outn C_lo
+    drop ${p}_m2n S ${p}_xn C_hi
+    foreach f {m2p m2n} { drop ${p}_$f G $qfg C_hi }
+    foreach f {d2a d2b} { foreach t {D G S} { drop ${p}_$f $t vdd C_lo } }
+    drop ${p}_cut D $qfg C_hi 0.6
+    drop ${p}_cut G vdd C_hi
+    drop ${p}_cut S vqb C_hi 0.6
 
     # local spines: the tail sources to the pair's tracks, and the loads' midpoints
     spine ${p}_xp [expr {$x + 0.3}]
@@ -482,14 +498,23 @@ proc cmfb_block {x} {
 }
 
 # QFG SWITCHES
-# The pMOS halves sit in the well, the nMOS halves beyond its edge.
-proc switch_pmos {x} {
-    global sw row
-    set end [fingers $x $row(C) [list \
+# Both switches between the two transconductors, each beside its own QFG
+# devices: the pMOS halves in the well, the nMOS halves in a gap cut through it.
+proc switch_block {x} {
+    global sw row bbox gap
+    set x [fingers $x $row(C) [list \
         [list sa_p pmos $sw(main) bottom] \
-        [list sa_dp pmos $sw(dummy) bottom] \
-        [list sb_p pmos $sw(main) bottom] \
-        [list sb_dp pmos $sw(dummy) bottom]]]
+        [list sa_dp pmos $sw(dummy) bottom]]]
+    set hole1 [lindex $bbox(sa_dp) 2]
+    set x [fingers [expr {$hole1 + 1.0}] $row(C) [list \
+        [list sa_n nmos $sw(main) bottom] \
+        [list sa_dn nmos $sw(dummy) bottom] \
+        [list sb_dn nmos $sw(dummy) bottom] \
+        [list sb_n nmos $sw(main) bottom]]]
+    set hole2 [expr {$x - $gap + 1.0}]
+    set end [fingers $hole2 $row(C) [list \
+        [list sb_dp pmos $sw(dummy) bottom] \
+        [list sb_p pmos $sw(main) bottom]]]
     foreach s {a b} {
         drop s${s}_p D qfg$s C_hi 0.6
         drop s${s}_p S vqb C_hi 0.6
@@ -497,18 +522,6 @@ proc switch_pmos {x} {
         drop s${s}_dp D qfg$s C_hi 0.6
         drop s${s}_dp S qfg$s C_hi 0.6
         drop s${s}_dp G rst C_lo
-    }
-    return $end
-}
-
-proc switch_nmos {x} {
-    global sw row
-    set end [fingers $x $row(C) [list \
-        [list sa_n nmos $sw(main) bottom] \
-        [list sa_dn nmos $sw(dummy) bottom] \
-        [list sb_n nmos $sw(main) bottom] \
-        [list sb_dn nmos $sw(dummy) bottom]]]
-    foreach s {a b} {
         drop s${s}_n D qfg$s C_hi 0.6
         drop s${s}_n S vqb C_hi 0.6
         drop s${s}_n G rst C_lo
@@ -516,7 +529,7 @@ proc switch_nmos {x} {
         drop s${s}_dn S qfg$s C_hi 0.6
         drop s${s}_dn G rstb C_lo
     }
-    return $end
+    return [list $end $hole1 $hole2]
 }
 
 # CAPACITOR TABS
@@ -553,12 +566,13 @@ proc captab {name plate dx side net bandname} {
 
 # DRAWING
 set xa $x0
-set xb [expr {[gm_block ga $xa ap an qfga] + 1.0}]
-set xc [expr {[gm_block gb $xb bp bn qfgb] + 1.0}]
-set xs [expr {[cmfb_block $xc] + 1.0}]
+set xs [expr {[gm_block ga $xa ap an qfga right] + 0.5}]
+lassign [switch_block $xs] xb well(hole1) well(hole2)
+set xb [expr {$xb + 0.5}]
+set xc [expr {[gm_block gb $xb bp bn qfgb left] + 1.0}]
+set xend [cmfb_block $xc]
 set well(x1) [expr {$x0 - 1.5}]
-set well(x2) [expr {[switch_pmos $xs] - $gap + 0.5}]
-set xend [switch_nmos [expr {$well(x2) + 1.5}]]
+set well(x2) [expr {$xend - $gap + 0.5}]
 
 # degeneration resistors, their ends straight to the spines on Metal2
 proc rdeg {p x y} {
@@ -583,17 +597,19 @@ rdeg ga 0.8 1.0
 rdeg gb 3.9 2.5
 
 # wells and ties
-rect nwell $well(x1) $well(y1) $well(x2) $well(y2)
+set xtie [expr {$x0 - 0.7}]
+foreach {x1 x2} [list $well(x1) $well(hole1) $well(hole2) $well(x2)] {
+    rect nwell $x1 $well(y1) $x2 $well(y2)
+    ntie [expr {$x1 + 0.6}] [expr {$x2 - 0.6}] $tie(C)
+    ntie [expr {$x1 + 0.6}] [expr {$x2 - 0.6}] $tie(D)
+    drop1 [expr {$x1 + 0.8}] $tie(C) vdd C_lo
+    drop1 [expr {$x1 + 0.8}] $tie(D) vdd D_hi
+}
 ptie 6.6 $xend $tie(A)
 rect m1 0.65 [expr {$tie(A) - 0.15}] 6.6 [expr {$tie(A) + 0.15}]
 ptie $well(x1) $xend $tie(B)
-ntie [expr {$well(x1) + 0.6}] [expr {$well(x2) - 0.6}] $tie(C)
-ntie [expr {$well(x1) + 0.6}] [expr {$well(x2) - 0.6}] $tie(D)
-set xtie [expr {$x0 - 0.7}]
 drop1 $xtie $tie(A) vss A_lo
 drop1 $xtie $tie(B) vss B_hi
-drop1 $xtie $tie(C) vdd C_lo
-drop1 $xtie $tie(D) vdd D_hi
 
 # capacitors: the QFG pair above its transconductors, the feed-forward pair
 # above the CMFB, the integrating units ABBA in the top row
@@ -607,9 +623,10 @@ foreach {name i} {cp1 0 cn1 1 cn2 2 cp2 3} {
     cap $name $ig(cunit) [expr {$i * $unit}] $caprow(2)
 }
 
-foreach p {ga gb} {
-    spine qfg[string index $p 1] [captab ${p}_c2 bottom -5 down qfg[string index $p 1] CAP_lo]
-    captab ${p}_c2 top 5 down cmi CAP_lo
+# each QFG spine runs straight up from its track to its capacitor's tab
+foreach {p qfg dx} {ga qfga 5 gb qfgb -5} {
+    spine $qfg [captab ${p}_c2 bottom $dx down $qfg CAP_lo]
+    captab ${p}_c2 top [expr {-$dx}] down cmi CAP_lo
 }
 captab cm_cfp bottom -3 down cmo CAP_lo
 captab cm_cfn bottom -3 down cmo CAP_lo
