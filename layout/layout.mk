@@ -1,5 +1,5 @@
 PDK_ROOT   ?= /opt/pdk
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON     ?= /usr/bin/python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LAYOUT_GDS := build/gds/integ_a2.gds
@@ -15,8 +15,8 @@ $(LAYOUT_GDS): layout/integ_a2.tcl layout/extblock.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ_a2.tcl < /dev/null > build/gds/integ_a2.log 2>&1
 	@test -s $@ || { tail -20 build/gds/integ_a2.log; echo "layout: $@ was not written"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON) layout/extblock.py $@
 
 # the picture in doc/ is generated and committed
 layout-picture: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) doc/integ_a2_layout.png
+	$(PYTHON) layout/picture.py $(LAYOUT_GDS) doc/integ_a2_layout.png

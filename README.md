@@ -60,7 +60,7 @@ The clock must keep running while en is high. The sequencer refreshes every QFG 
 Two commands do all of the set-up on a fresh machine of this image and run the work:
 
     tools/setup.sh && make sim      # the whole filter at tt: frequency response and two-tone rejection
-    tools/setup.sh && make check    # builds the sequencer, runs the measurement tests and signoff, prints pending
+    tools/setup.sh && make check    # builds the sequencer and the integ_a2 layout, runs the measurement tests and signoff, prints pending
 
 `tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` and signoff. CI runs `.ci/run`, which calls the second command.
 
@@ -73,6 +73,7 @@ The project needs the machine's `signoff` command, which judges every row of `si
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block |
+| layout/ | the Magic script that draws integ_a2 (`make layout`, GDS in build/gds), the EXTBlock fix for its GDS and the script of the picture in doc/ |
 | rtl/ | essgmf_seq (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice decks, one per figure group; benches/measure holds the project's own measurements |
 | tests/ | known-answer decks for those measurements (tests/cases) and the planted fault patches (tests/faults) |

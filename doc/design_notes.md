@@ -53,3 +53,35 @@ pair_saturation stays 28 mV short at fast_hot with the input common mode 30 mV h
 ## Power-down current from the bigger vqb replica
 
 The four-fold vqb sink leaked 0.8 uA at fast_hot through the power-down pull-up on the replica's top, and the pd bench gave 1.26 uA against the 1 uA row. A switch in the sink's drain now opens in power-down (0.40 uA at fast_hot). The same change holds the ramp detector's rampn at vdd in power-down: with both its devices off it floated, and the wake bench's operating point at slow_cold stopped converging.
+
+## Drawn integ_a2
+
+integ_a2 is drawn by `layout/integ_a2.tcl`, which `make layout` runs in Magic to write `build/gds/integ_a2.gds` from the kit's generated devices. It draws the netlists of cells/integ_a2.sp, gm_cell.sp, cmfb.sp and qfg_switch.sp with the sizes listed at the top of the script, one proc per block. `doc/integ_a2_layout.png` is generated from it by `make layout-picture`.
+
+- Four device rows, bottom to top: tails, input pairs with the CMFB pairs, the QFG devices M2 with the cut-off devices, CMFB diodes and switches, then the loads M1. Every MOS is drawn as single fingers. Tails, upper input devices and loads are ABBA between dummies, the lower input devices and M2 side by side between dummies.
+- Each row has a band of Metal3 tracks above and below, one track a net. Terminals drop to their track on Metal2, and Metal4 spines join a net's tracks across bands.
+- The capacitors are in two rows above the devices. The C_2 pair and the CMFB feed-forward pair come first, each pair of equal units side by side. The integrating capacitors follow as four 27.72 um units in the order cp, cn, cn, cp. The kit's Magic generator draws no MIM side over 30 um, so each 39.3 um capacitor became two units of the same total capacitance.
+- Each QFG switch sits beside its own M2 devices, its nMOS half in a gap cut through the well. Each QFG node's spine runs straight up to its C_2. No QFG track shares a band with outp or outn.
+- Substrate tie strips run below the tail row and between the nMOS rows and the well, and the resistors' guard rings are joined to the lower one. Well ties run along both edges of the well.
+
+`signoff run signoff/integ_a2.toml` passes: zero DRC errors in the kit's main and maximal decks, LVS match, capacitance extraction. The integ_a2 bench reads the unity-gain frequency as the -3 dB frequency of the integrator damped by its own outputs, loaded by the next stages. It gives 1.756 MHz at tt on the extracted layout against 1.820 MHz on the schematic, and 1.675 and 1.867 MHz extracted at slow_cold and fast_hot. The extracted wiring puts 77 fF on outp and 68 fF on outn. With the extracted integ_a2 the ac bench at tt gives a filter f3db of 0.9729 MHz at 27 C against 0.9759 MHz on the schematic, 0.31% lower.
+
+The biquads' wire loads stay. They model the wires between integ_a1, integ_a2 and biquad B, which the drawn cell does not contain.
+
+### Kit rules measured
+
+`benches/measure/kit_rules.py` measures two kit rules on the GDS, which the kit's decks also judge. It reports the largest distance from an N+ area outside the well to a substrate tie (LU.b, 20 um) and the smallest space beside each class of wide line: Metal1 over 0.3 um, Metal2 to Metal5 over 0.39 um, the 10 um class and TopMetal2. The figures are stretch rows of signoff/integ_a2.toml. On this layout the largest latch-up distance is 10.35 um. The smallest space beside a wide Metal2 to Metal5 line is 2.6 um, between two MIM bottom plates, which also holds for the 10 um class. Eight Metal1 via pads are wider than 0.3 um, none with a neighbour over a run above 1 um, and there is no TopMetal2.
+
+### Area
+
+`benches/measure/area.py` gives the area row: the drawn integ_a2 measured from its GDS (15,261 um2) and the rest estimated. Each other integrator is taken as integ_a2 with its own integrating capacitors' footprints in place of integ_a2's. The bias is counted as its capacitors' footprints plus 234 um2 for every MOS or resistor, the density of the drawn integ_a2 with its capacitors taken out. Kit cells count at their LEF size. Wiring between blocks gets no allowance. The total is 95,834 um2, of which 80,573 um2 is estimated, against the 35,000 um2 of the architecture's budget. Most of the difference is the drawn cell's loose packing, in which MIM takes 28% of the area.
+
+### Failures met while drawing
+
+- The first cut extracted one rppd instead of two. The first resistor's Metal2 stubs to its spines ran through the via pads of the second resistor's ends, at the same height, which shorted the two transconductors' source nodes. The second resistor now sits 1.5 um higher.
+- Contact bars (CntB.a, CntB.b) came out where the bottom tie strip overlapped the resistors' guard rings. The strip's diffusion now stops short of the rings and Metal1 jumpers join them.
+- The gate contacts of the 0.5 um and 0.13 um devices were under Metal1's minimum area (M1.d), and so were the source and drain of the 0.3 um wide cut-off device, whose via pads also came within 0.18 um of its gate pad (M1.b). The gate pads now grow away from the channel, and the small devices' source and drain vias sit on Metal1 stubs 0.6 um above the diffusion.
+- Via pads 0.21 um wide on 0.2 um tracks left 5 nm notches between neighbouring vias (M3.b). Tracks, drops and spines are now 0.21 um wide.
+- A TopMetal1 tab of the top capacitor row came within 1.46 um of the plate below (TM1.b). The capacitor rows are now 6 um apart.
+- outp and outn ran on neighbouring tracks and spines and coupled 42.9 fF. With vss, vcm and cmd between them the coupling is 9.1 fF.
+- With both switches beyond the CMFB each QFG track ran about 60 um and carried 34 fF, with 9.3 fF between the two QFG nodes. With the switches beside their M2 devices each node carries about 18 fF.
