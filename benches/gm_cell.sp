@@ -71,6 +71,9 @@ let sat_m1_p_mv=1000*(@n.xdut.xm1p.nsg13_lv_pmos[vds]-@n.xdut.xm1p.nsg13_lv_pmos
 let sat_m1_n_mv=1000*(@n.xdut.xm1n.nsg13_lv_pmos[vds]-@n.xdut.xm1n.nsg13_lv_pmos[vdss])
 let sat_m2_p_mv=1000*(@n.xdut.xm2p.nsg13_lv_pmos[vds]-@n.xdut.xm2p.nsg13_lv_pmos[vdss])
 let sat_m2_n_mv=1000*(@n.xdut.xm2n.nsg13_lv_pmos[vds]-@n.xdut.xm2n.nsg13_lv_pmos[vdss])
+let sat_inl_hi_mv=1000*(@n.xdut.xinpl.nsg13_lv_nmos[vds]-@n.xdut.xinpl.nsg13_lv_nmos[vdss])
+let sat_inl_lo_mv=1000*(@n.xdut.xinnl.nsg13_lv_nmos[vds]-@n.xdut.xinnl.nsg13_lv_nmos[vdss])
+print sat_inl_hi_mv sat_inl_lo_mv
 print sat_in_hi_mv sat_in_lo_mv sat_tail_p_mv sat_tail_n_mv sat_m1_p_mv sat_m1_n_mv sat_m2_p_mv sat_m2_n_mv
 let ig_m2_pa=1e12*(@n.xdut.xm2p.nsg13_lv_pmos[ige]+@n.xdut.xm2n.nsg13_lv_pmos[ige])
 

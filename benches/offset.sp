@@ -34,5 +34,16 @@ rvcm vcm vss 1meg
 op
 let vos_mv=1000*(v(outp)-v(outn))
 print vos_mv
+
+* OUTPUT COMMON MODE
+* each integrator's output common mode against vcm, printed once for each
+let cm_err_mv=1000*((v(xdut.xcore.xba.midp)+v(xdut.xcore.xba.midn))/2-v(vcm))
+print cm_err_mv
+let cm_err_mv=1000*((v(xdut.xcore.midp)+v(xdut.xcore.midn))/2-v(vcm))
+print cm_err_mv
+let cm_err_mv=1000*((v(xdut.xcore.xbb.midp)+v(xdut.xcore.xbb.midn))/2-v(vcm))
+print cm_err_mv
+let cm_err_mv=1000*((v(outp)+v(outn))/2-v(vcm))
+print cm_err_mv
 .endc
 .end

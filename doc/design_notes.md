@@ -53,3 +53,18 @@ pair_saturation stays 28 mV short at fast_hot with the input common mode 30 mV h
 ## Power-down current from the bigger vqb replica
 
 The four-fold vqb sink leaked 0.8 uA at fast_hot through the power-down pull-up on the replica's top, and the pd bench gave 1.26 uA against the 1 uA row. A switch in the sink's drain now opens in power-down (0.40 uA at fast_hot). The same change holds the ramp detector's rampn at vdd in power-down: with both its devices off it floated, and the wake bench's operating point at slow_cold stopped converging.
+
+## Input pair upper device: a cascode gated from vcm
+
+The margin rows now run over the input common-mode range (vcm - 30 mV to vcm + 30 mV) and trim codes 000, 100 and 111. pair_saturation is worst at fast_hot with trim 000 and the input 30 mV high: -33.8 mV (gm_cell bench, schematic). For the third attempt the upper device's gate went from the input to vcm, so that the upper device loses only the output swing, and the gm_cell gained a vcm port. With the upper device at 12u/1u the row was met (+10.4 mV at fast_hot, trim 000), but the lower device fell about 100 mV into triode instead. Gm fell 8.5% at tt, and with the degeneration re-centred (50.8 um to 40.4 um) it still moved from 16.2 to 14.4 uS over the input common-mode range. The filter's DC gain then spread from -0.80 to +0.35 dB over vicm +/- 30 mV at fast_hot (ac bench, against -0.37 dB flat), HD3 at fast_hot rose from -51 to -40.5 dBc (hd3 bench) and noise from 237 to 245 uV at tt. An 8u/1u upper device gave +33 mV but took the integrator gain to 28 dB at vicm + 30 mV. We reverted to the self-cascode.
+
+The reason is the stack's headroom. With equal input and output common modes, the two devices of a pair side share VGS of the lower device less the input swing, the output swing and the common-mode offset, 0.13 V in all. At fast_hot the gm_cell bench gives the lower device VGS = 0.45 V and VDSsat = 0.26 V, and the upper device VDSsat = 0.15 V, so both saturate only with a VGS of 0.54 V against the 0.45 V that the device has. The threshold is 0.18 V at this corner, so a lower device in weaker inversion gains nothing, and one device of the stack is always about 90 mV short. The self-cascode places that shortfall where it costs least, in HD3 (-51 dBc) and DC gain. pair_saturation stays pending with its best figure, -33.8 mV.
+
+## Tail headroom over trim and corners
+
+tail_saturation is worst at fast_hot with trim 111 and the input 30 mV low: -34.9 mV (gm_cell bench). The vcm replica runs at 6 uA whatever the trim code, so at trim 111 the pair's VGS rises 14 mV over vcm's, and the replica's 36 kOhm of rppd drops 18% less at fast_hot (bcs, where the tail's VDSsat is 0.15 V against 0.10 V at slow_cold). Two fixes were tried and taken back:
+
+- The replica's current followed the trim code through copies of the tail's trim bits. The nMOS switches of the tail's trim did not turn on at vcm, so these copies needed pMOS switches and three inverters. The drop on the resistor then grew with the code as well, and vcm rose 120 mV from trim 000 to 111 at slow_cold, which took M2 to -74 mV.
+- A copy of the tail, with its gate on vbn, in series with the replica's resistor. At the tail's own width the copy sat at the edge of saturation and its VDS followed 5% current differences, which moved vcm by up to 70 mV from one code to the next. At 1.5 times the width its VDS was only about 35 mV at slow_cold, and it tracked the tail's VDSsat only in part.
+
+Every fix met the tail at fast_hot only by raising vcm at slow_cold, where M2 keeps 6.4 mV at trim 111, because the vqb replica's shift also grows with the tail current. The tail needs a headroom that grows with temperature by the tail's VDSsat (about 50 mV from slow_cold to fast_hot) and stays flat over the code, and M2 needs a QFG shift that does not grow with the code. tail_saturation stays pending with -34.9 mV.
