@@ -27,16 +27,23 @@ test:
 	$(PYTHON) tests/run.py
 
 # CROSSINGS
-# each block's shortest bench once at every crossing of crossings/crossings.toml;
-# outside CI, figures recorded in doc/crossings.md
-CROSSINGS       := slow_cold fast_hot_low slow_fastrc_cold slow_fastrc_hot fast_slowrc_cold fast_slowrc_hot
-CROSSING_BENCHES := gm_cell cmfb qfg ac wake pd
+# each block's shortest bench once at every crossing of crossings/crossings.toml,
+# at trim 100, the input at vcm and the crossing's own temperature; outside CI,
+# figures recorded in doc/crossings.md
+CROSSINGS := slow_cold:-40 fast_hot_low:85 slow_fastrc_cold:-40 slow_fastrc_hot:85 \
+             fast_slowrc_cold:-40 fast_slowrc_hot:85
 
 crossings: rtl
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner \
-	    --out build/crossings/$$corner-$$bench || status=1; \
-	done; done; exit $$status
+	@status=0; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  run="$(SIGNOFF) sim crossings/crossings.toml --corner $$corner --samples 0"; \
+	  $$run gm_cell --at vicm=0 --at trim=4 --out build/crossings/$$corner-gm_cell || status=1; \
+	  $$run cmfb --at trim=4 --out build/crossings/$$corner-cmfb || status=1; \
+	  $$run qfg --at t_edge=1n --at t_skew=0 --out build/crossings/$$corner-qfg || status=1; \
+	  $$run ac --at vicm=0 --at temp=$$temp --out build/crossings/$$corner-ac || status=1; \
+	  $$run wake --out build/crossings/$$corner-wake || status=1; \
+	  $$run pd --out build/crossings/$$corner-pd || status=1; \
+	done; exit $$status
 
 # MISMATCH, 100 SAMPLES
 # the benches of the mismatch rows with 100 fixed seeds; outside CI, figures

@@ -28,13 +28,19 @@ First transistor-level cut, every figure from the schematic (no block is drawn y
 | qfg_rst release / ready after enable (own rows) | at most 5 us | 1.38 / 3.25 us | 1.44 / 3.32 us, slow_cold | wake | schematic |
 | two-tone rejection, 6 MHz against 200 kHz | at least 40 dB | 62.8 dB | 60.6 dB, fast_hot | function | schematic |
 | CMFB phase margin, 4 loops, gates tied and released | at least 45 deg | 58.2 deg | 57.5 deg, fast_hot | cmfb | schematic |
+| CMFB phase margin at trim 000 and 111 (own row) | at least 45 deg | not run | 56.9 deg, fast_hot, trim 111 | cmfb | schematic |
+| integ_a2 CMFB phase margin, 10 seeds, gates tied / released (own rows, fast_hot) | at least 45 deg | | 59.8 / 71.7 deg, fast_hot | cmfb | schematic |
 | QFG node error through the release edges | at most 10 mV | 0.62 mV | 0.93 mV, slow_cold | qfg | schematic |
 | start-up: output common mode 10 us after a 10 us ramp | at most 25 mV | 7.8 mV | 11.0 mV, fast_hot | startup | schematic |
 | start-up: QFG node error / ready time (own rows) | at most 10 mV / 15 us | 0.12 mV / 13.5 us | 0.39 mV / 13.6 us, fast_hot | startup | schematic |
 | integrator DC gain (own row) | at least 30 dB | 36.0 dB | 33.8 dB, fast_hot | gm_cell | schematic |
-| saturation margins at full swing: tail, M1, M2 (own rows) | at least 0 mV | 41 / 43 / 107 mV | 4.8 mV tail and 38 mV M1, fast_hot; 33 mV M2, slow_cold | gm_cell | schematic |
-| input pair upper device margin (own row) | at least 0 mV | 65 mV | **-28 mV, fast_hot, vcm + 30 mV (unmet)** | gm_cell | schematic |
+| saturation margins at full swing over vicm +/- 30 mV and trim 000/100/111: tail, M1, M2 (own rows) | at least 0 mV | 1.6 / 23.1 / 78.1 mV | **tail -34.9 mV, fast_hot, trim 111, vicm - 30 mV (unmet)**; M1 17.5 mV, fast_hot, trim 000; M2 6.4 mV, slow_cold, trim 111 | gm_cell | schematic |
+| M1 margin with fast MOS and hot at 1.14 V, trim 000/100/111 (own row, from the crossings) | at least 0 mV | | **-1.26 mV, fast_hot at 1.14 V, trim 000 (unmet)** | gm_cell | schematic |
+| input pair upper device margin over vicm +/- 30 mV and trim 000/100/111 (own row) | at least 0 mV | 60.0 mV | **-33.8 mV, fast_hot, trim 000, vicm + 30 mV (unmet, three attempts)** | gm_cell | schematic |
 | untrimmed output offset, 30 seeds | reported | 6.8 mV sigma | tt only | offset | schematic |
+| untrimmed output offset, 10 seeds (own row) | reported | | 6.35 mV sigma, slow_cold; 6.51 mV sigma, fast_hot | offset | schematic |
+| integrator output common mode against vcm, 10 seeds (own row) | -30 to 30 mV | 3.4 to 12.3 mV | 6.3 to 15.5 mV, fast_hot | offset | schematic |
+| QFG node error, 10 seeds, 50 ps edges with 1 ns skew (own row) | at most 10 mV | 0.48 mV | 1.44 mV, slow_cold | qfg | schematic |
 | model against transistors, f3db | at most 5% | not built |  | model | model (not built) |
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
@@ -77,4 +83,5 @@ The project needs the machine's `signoff` command, which judges every row of `si
 | benches/ | ngspice decks, one per figure group; benches/measure holds the project's own measurements |
 | tests/ | known-answer decks for those measurements (tests/cases) and the planted fault patches (tests/faults) |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design_review.rst (review table) and design_notes.md (failures met, with cause and fix) |
+| doc/ | design_review.rst (review table), design_notes.md (failures met, with cause and fix), crossings.md and mismatch.md (records of `make crossings` and `make mismatch100`) |
+| crossings/ | the configuration of the crossings run, outside CI |

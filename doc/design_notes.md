@@ -68,3 +68,11 @@ tail_saturation is worst at fast_hot with trim 111 and the input 30 mV low: -34.
 - A copy of the tail, with its gate on vbn, in series with the replica's resistor. At the tail's own width the copy sat at the edge of saturation and its VDS followed 5% current differences, which moved vcm by up to 70 mV from one code to the next. At 1.5 times the width its VDS was only about 35 mV at slow_cold, and it tracked the tail's VDSsat only in part.
 
 Every fix met the tail at fast_hot only by raising vcm at slow_cold, where M2 keeps 6.4 mV at trim 111, because the vqb replica's shift also grows with the tail current. The tail needs a headroom that grows with temperature by the tail's VDSsat (about 50 mV from slow_cold to fast_hot) and stays flat over the code, and M2 needs a QFG shift that does not grow with the code. tail_saturation stays pending with -34.9 mV.
+
+## Load M1 short at the low supply with fast MOS
+
+The crossings run (doc/crossings.md) gave M1 -1.26 mV with fast MOS at 85 C and 1.14 V at trim 000, and -3.5 mV with slow MOS, fast passives and 85 C at trim 100 (gm_cell bench, schematic). M1's drain is set by the QFG shift, the drop on the vqb replica's resistor, which is smallest at the lowest trim current and with bcs rppd. The first case is a CI row (load_m1_saturation_low_supply, fast_hot at 1.14 V) and the second is listed. Neither is fixed yet, because both belong to the vqb replica.
+
+## Wake bench without an operating point at slow MOS, fast passives and cold
+
+The wake bench stopped with "timestep too small" in its starting operating point with slow MOS, bcs passives, -40 C and 1.14 V, and gave no figure. It runs at slow_cold, which differs only in the passives. The case is listed until we can tell a convergence failure from a bias that does not start.
