@@ -64,12 +64,13 @@ xrv vs vss vss rppd w=0.5u l=70u
 * M2 at slow_cold (33 mV) against M1 at fast_hot (38 mV), gm_cell bench.
 xm1r xr cmir vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xrq cmir vqb vss rppd w=2u l=65u
+xrq cmir vqb vss rppd w=2u l=81u
 xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
-* opens in power-down, since the 64 um sink leaked 0.8 uA at fast_hot from the pull-up
-* xpuq; on the drain side, so it takes about 20 mV of vqb's headroom (24 uA through
-* roughly 1 kOhm, an estimate) but leaves the current
-xsq vqb en nq vss sg13_lv_nmos w=8u l=0.13u
+xnqc vqb vbq nq vss sg13_lv_nmos w=32u l=0.5u ng=8
+xpq pq1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
+xpqc vbq pcas pq1 vdd sg13_lv_pmos w=0.6u l=1u
+xnbq vbq vbq vss vss sg13_lv_nmos w=0.3u l=16u
+xpdbq vbq enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 1 pF against the release edges' charge, which kicked the bare node by 17 mV
 xcq vqb vss cap_cmim w=26u l=26u
 * power-down: the replica's top is cut off, since its tail alone leaked 0.2 uA at fast_hot
@@ -100,7 +101,9 @@ xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * supply it does not hold bias_ok back: the wake bench's release time stayed 1.38 us.
 xcr vdd rd cap_cmim w=52u l=52u
 xrd rd rd vss vss sg13_lv_nmos w=2u l=2u
-xrm rampn rd vss vss sg13_lv_nmos w=2u l=2u
+xrm1 rampn rd vss vss sg13_lv_nmos w=2u l=2u
+xrm2 rampn rd vss vss sg13_lv_nmos w=2u l=2u
+xrm3 rampn rd vss vss sg13_lv_nmos w=2u l=2u
 xrp rp1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
 xrpc rampn pcas rp1 vdd sg13_lv_pmos w=0.6u l=1u
 * long devices, since rampn moves slowly and a short inverter would draw crowbar current

@@ -1,8 +1,9 @@
 // Start-up and refresh sequencer for the essgmf filter.
 module essgmf_seq #(
   parameter int N_REL = 18,   // clocks from release to qfg_rst low
-  parameter int N_RDY = 48,   // clocks from release to ready high
-  parameter int N_REF = 1024  // refresh period in clocks
+  parameter int N_RDY = 22,   // clocks from release to ready high
+  parameter int N_REF = 1024, // refresh period in clocks
+  parameter int N_TIE = 8     // refresh width in clocks
 ) (
   input  logic clk,
   input  logic en,
@@ -16,11 +17,13 @@ module essgmf_seq #(
   localparam logic [WIDTH-1:0] COUNT_REL  = WIDTH'(N_REL);
   localparam logic [WIDTH-1:0] COUNT_RDY  = WIDTH'(N_RDY);
   localparam logic [WIDTH-1:0] COUNT_LAST = WIDTH'(N_REF - 1);
+  localparam logic [WIDTH-1:0] COUNT_TIE  = WIDTH'(N_TIE);
 
   // PARAMETER CHECK
-  if (N_REF < 2 || N_REL < 1 || N_REL >= N_REF || N_RDY < 1 || N_RDY >= N_REF)
+  if (N_REF < 2 || N_REL < 1 || N_REL >= N_REF || N_RDY < 1 || N_RDY >= N_REF ||
+      N_TIE < 1 || N_TIE > N_REL)
   begin : g_bad_param
-    $error("essgmf_seq needs 2 <= N_REF and 1 <= N_REL, N_RDY < N_REF");
+    $error("essgmf_seq needs 2 <= N_REF, 1 <= N_REL, N_RDY < N_REF and 1 <= N_TIE <= N_REL");
   end
 
   logic       enable;
@@ -61,7 +64,7 @@ module essgmf_seq #(
     count_next    = (count == COUNT_LAST) ? '0 : count + 1'b1;
     released_next = released | (count_next == COUNT_REL);
     ready_next    = ready | (count_next == COUNT_RDY);
-    qfg_rst_next  = !released_next | (released & (count_next == '0));
+    qfg_rst_next  = !released_next | (released & (count_next < COUNT_TIE));
   end
 
   always_ff @(posedge gclk or negedge rst_sync_n) begin
