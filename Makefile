@@ -4,7 +4,7 @@ CONFIG  := signoff/essgmf.toml
 
 include rtl/rtl.mk
 
-.PHONY: all sim check test clean
+.PHONY: all sim check test clean hold refresh-periods
 
 all: rtl
 
@@ -22,6 +22,18 @@ check: rtl test
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
+
+# long records quoted in the design notes, not run by CI
+RECORDS := records/essgmf_records.toml
+
+# 2 ms QFG hold of one integrator, refresh on and off
+hold: rtl
+	$(SIGNOFF) sim $(RECORDS) hold --corner fast_hot --at refresh=0,1 --out build/hold-fast_hot
+	$(SIGNOFF) sim $(RECORDS) hold --corner slow_cold --at refresh=0,1 --out build/hold-slow_cold
+
+# whole filter over three refresh periods at fast_hot
+refresh-periods: rtl
+	$(SIGNOFF) sim $(RECORDS) refresh_periods --corner fast_hot --out build/refresh-periods
 
 test:
 	$(PYTHON) tests/run.py

@@ -1,7 +1,7 @@
 essgmf QFG hold over 2 ms of one integrator, with and without the refresh
 .param trim=4 refresh=1
 * refresh_clocks and the 64 us period are the sequencer's N_TIE and N_REF
-.param refresh_clocks=8 t_release=2u t_period=64u
+.param refresh_clocks=16 t_release=2u t_period=64u
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}

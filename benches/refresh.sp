@@ -1,7 +1,7 @@
 essgmf QFG refresh of one integrator with vqb loaded as in the filter
 .param trim=4 q_start=0.1 q_ic=0.5
 * refresh_clocks is the sequencer's N_TIE
-.param refresh_clocks=8 t_refresh=1u
+.param refresh_clocks=16 t_refresh=1u
 .csparam q_start={q_start} t_refresh={t_refresh} t_tie={refresh_clocks*62.5n}
 
 * SUPPLY AND CONTROLS

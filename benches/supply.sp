@@ -53,10 +53,11 @@ print t_ready_us
 
 * BIAS_OK AND READY
 * 1 if either falls below half the supply after ready
-meas tran ok_min min v(bias_ok) from=$&t_rdy to=37u
-meas tran ready_min min v(ready) from=$&t_rdy to=37u
-let bias_ok_drops=ok_min<half
-let ready_drops=ready_min<half
+let t_after=t_rdy+10n
+meas tran ok_min min v(bias_ok) from=$&t_after to=37u
+meas tran ready_min min v(ready) from=$&t_after to=37u
+let bias_ok_drops=ok_min lt half
+let ready_drops=ready_min lt half
 print bias_ok_drops ready_drops
 
 * QFG NODES

@@ -60,13 +60,17 @@ xrv vs vss vss rppd w=0.5u l=70u
 * the drop on xrq, so vqb stays about 0.21 V below the loads' common-mode gate over
 * process, temperature and trim. Four, because vqb charges the eight QFG nodes (5 pF)
 * until release: at one load's current it was still 6 mV from its final value 1.4 us
-* after enable. The 0.21 V (from 0.27 V) balances the loads' margins at full swing,
-* M2 at slow_cold (33 mV) against M1 at fast_hot (38 mV), gm_cell bench.
+* after enable. xrq balances the loads' margins at full swing, M2 at slow_cold against
+* M1 at fast_hot, gm_cell bench.
 xm1r xr cmir vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xrq cmir vqb vss rppd w=2u l=81u
+* The sink is cascoded, since the QFG nodes follow the supply through C_2 and cmi
+* while an uncascoded sink let vqb follow it by only 0.83 (a 50 mV step left every
+* node 8 mV off, wake bench with a step, tt). xnqc is also the power-down switch.
 xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
 xnqc vqb vbq nq vss sg13_lv_nmos w=32u l=0.5u ng=8
+* cascode bias: a long diode on one 0.3 uA copy leaves xnq about 0.15 V
 xpq pq1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
 xpqc vbq pcas pq1 vdd sg13_lv_pmos w=0.6u l=1u
 xnbq vbq vbq vss vss sg13_lv_nmos w=0.3u l=16u
@@ -92,13 +96,15 @@ xsk cmp en cmpk vss sg13_lv_nmos w=2u l=0.13u   ; opens in power-down, since xnk
 xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * SUPPLY-RAMP DETECTOR
-* A rising supply drives C dV/dt through xcr into the diode xrd, and xrm mirrors it
-* 1:1 against a 0.3 uA copy at rampn. Above about 0.075 V/us (4 pF) rampn falls, ramp
-* rises and xrk holds bias_ok low, so the sequencer stays in reset until the supply
-* stops rising. A 10 us power-on ramp (0.12 V/us) gives 0.48 uA. Without it the tails
-* reached 80% of their current at a 0.6 V supply and the QFG nodes were released
-* with about 0.5 V of ramp still to come. rampn has no added capacitance, so on a steady
-* supply it does not hold bias_ok back: the wake bench's release time stayed 1.38 us.
+* A rising supply drives C dV/dt through xcr into the diode xrd, and xrm1-3 mirror it
+* three times against a 0.3 uA copy at rampn. Above about 25 mV/us (4 pF) rampn falls,
+* ramp rises and xrk holds bias_ok low, so the sequencer stays in reset until the
+* supply stops rising. This sees a 50 us power-on ramp and the tail of an RC rise
+* (tau 5 us) down to about 1.27 V, which a 1:1 mirror missed (release at 0.63 V and
+* at 0.99 V). The diode's current has to decay by the mirror ratio after the ramp,
+* and that sets the recovery (about 2 us after a 10 us ramp), so the gain is not
+* higher. A level detector was not used, because threshold voltages cannot tell
+* 1.0 V from 1.2 V over the corners and the supply keeps rising after any level.
 xcr vdd rd cap_cmim w=52u l=52u
 xrd rd rd vss vss sg13_lv_nmos w=2u l=2u
 xrm1 rampn rd vss vss sg13_lv_nmos w=2u l=2u

@@ -3,7 +3,7 @@ module essgmf_seq #(
   parameter int N_REL = 18,   // clocks from release to qfg_rst low
   parameter int N_RDY = 22,   // clocks from release to ready high
   parameter int N_REF = 1024, // refresh period in clocks
-  parameter int N_TIE = 8     // refresh width in clocks
+  parameter int N_TIE = 16    // refresh width in clocks
 ) (
   input  logic clk,
   input  logic en,

@@ -51,9 +51,9 @@ Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 | clk | in | 16 MHz, to the sequencer; must run whenever en is high |
 | trim2..0 | in | static, 100 is nominal |
 | ready | out | 1 once the output is settled |
-| bias_ok | out | 1 once the tails carry about 80% of their current and the supply has stopped rising (slope under about 0.075 V/us) |
+| bias_ok | out | 1 once the tails carry about 80% of their current and the supply has stopped rising (slope under about 25 mV/us) |
 
-The clock must keep running while en is high. The sequencer refreshes every QFG node for one clock in 1024, and without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
+The clock must keep running while en is high. The sequencer refreshes every QFG node for 16 clocks in 1024, and without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
 
 ## Use
 

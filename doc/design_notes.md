@@ -53,3 +53,32 @@ pair_saturation stays 28 mV short at fast_hot with the input common mode 30 mV h
 ## Power-down current from the bigger vqb replica
 
 The four-fold vqb sink leaked 0.8 uA at fast_hot through the power-down pull-up on the replica's top, and the pd bench gave 1.26 uA against the 1 uA row. A switch in the sink's drain now opens in power-down (0.40 uA at fast_hot). The same change holds the ramp detector's rampn at vdd in power-down: with both its devices off it floated, and the wake bench's operating point at slow_cold stopped converging.
+
+## vqb did not follow the supply
+
+A wake-bench run at tt with a 50 mV supply step added after ready (a trial deck, not kept; the supply bench now makes such steps) left every QFG node 8 mV off vqb. The nodes follow the supply through C_2 and cmi (0.99 of the step), but vqb followed it by only 0.83. The replica's uncascoded 64 um sink raised its current with its drain voltage, and the larger drop on xrq held vqb back. The sink is now cascoded from its own long diode bias, and the cascode is also the power-down switch. vqb sat about 40 mV higher with the cascode, because the old sink's drain had raised its current, so xrq went from 65 to 81 um. The load margins at full swing are now 31.5 mV for M2 at slow_cold and 28.2 mV for M1 at fast_hot (33 and 38 mV before), gm_cell bench, schematic.
+
+## QFG nodes released on a slow or RC-shaped power-on
+
+With enable tied to the supply, a 50 us linear ramp released the nodes at 0.63 V and left them 140 to 144 mV off vqb with ready high, and an RC rise with tau = 5 us released them at 0.99 V, 8.7 to 9.0 mV off (startup_slow bench, tt, schematic, both with the cascoded replica; the RC rise gave 37 mV before it). The 50 us ramp (24 mV/us) was under the ramp detector's 75 mV/us, and the RC rise fell under it with 0.2 V still to come. We weighed three ways out:
+
+- A level or headroom condition on bias_ok. A current comparator on a copy of the replica's stack tripped at 0.57 V at tt (a trial dc sweep of the bias block, not kept), because every current in the bias falls together at low supply, and no level condition helps once the supply is past it and still rising.
+- Refreshing fast until the supply settles. Out of regulation the nodes moved by about 0.29 of the supply (146 to 152 mV for the 0.52 V left on the 50 us ramp, tt, before the cascode), so the ties would have had to be closed nearly all the time.
+- A more sensitive ramp detector, chosen. The mirror after the detector's diode now has a gain of 3, so bias_ok stays low above about 25 mV/us.
+
+The limit on the gain is the recovery after the ramp ends, since the diode's current has to decay below a third of the threshold. A gain of 5 gave ready at 15.07 us after the 10 us ramp at fast_hot, against 15 us (startup bench). With a gain of 3 ready comes at 13.19 us at tt and 13.44 us at fast_hot, with ready now 4 clocks after the release (N_RDY = 22), because the wake bench shows the output settled at release.
+
+| startup_slow, schematic | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 50 us ramp, tt | 1.20 V (51.7 us) | 0.18 mV | 7.8 mV |
+| 50 us ramp, slow_cold | 1.14 V | 0.06 mV | 5.1 mV |
+| 50 us ramp, fast_hot | 1.32 V | 0.59 mV | 10.7 mV |
+| RC rise, tt | 1.146 V | 1.29 mV | 7.9 mV |
+| RC rise, slow_cold | 1.087 V | 3.86 mV | 5.1 mV |
+| RC rise, fast_hot | 1.268 V | 1.25 mV | 10.8 mV |
+
+A ramp slower than about 25 mV/us is still released before it ends, and the nodes then take about 0.02 to 0.07 of the rest of the rise until the next refresh (RC rise above, 52 to 54 mV left at release). The datasheet must ask for a power-on ramp faster than that, or one that settles within a refresh period.
+
+## A refresh restored half of a node's error
+
+One refresh was one clock, and all eight nodes (5.2 pF) dumped their error onto vqb (1 pF) through minimum switches. With every node started 100 mV off, one clock left them 38 to 48 mV off at fast_hot (refresh bench, refresh_clocks = 1, schematic). The refresh is now N_TIE clocks wide in the sequencer. Eight clocks were not enough at slow_cold, where a 200 mV start left 2.63 mV. With 16 clocks (1 us in 64 us) every node is within 0.11 mV of vqb after the refresh from 100 and 200 mV at every corner, and the kick on vqb is 64 to 140 mV (refresh bench, schematic).
