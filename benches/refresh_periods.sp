@@ -37,11 +37,12 @@ save v(xdut.xcore.xbb.xi1.qfga) v(xdut.xcore.xbb.xi1.qfgb) v(xdut.xcore.xbb.xi2.
 tran 5n 200u
 
 * REFRESHES
-* the first three, each must come or the run fails
+* the first three, each must come or the run fails; the first rise of qfg_rst is the
+* bridge's own at 0
 let half=v_final/2
-meas tran t_tie1 when v(qfg_rst)=$&half rise=1
-meas tran t_tie2 when v(qfg_rst)=$&half rise=2
-meas tran t_tie3 when v(qfg_rst)=$&half rise=3
+meas tran t_tie1 when v(qfg_rst)=$&half rise=2
+meas tran t_tie2 when v(qfg_rst)=$&half rise=3
+meas tran t_tie3 when v(qfg_rst)=$&half rise=4
 meas tran t_end1 when v(qfg_rst)=$&half fall=2
 meas tran t_end2 when v(qfg_rst)=$&half fall=3
 meas tran t_end3 when v(qfg_rst)=$&half fall=4

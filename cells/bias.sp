@@ -67,10 +67,11 @@ xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xrq cmir vqb vss rppd w=2u l=81u
 * The sink is cascoded, since the QFG nodes follow the supply through C_2 and cmi
 * while an uncascoded sink let vqb follow it by only 0.83 (a 50 mV step left every
-* node 8 mV off, wake bench with a step, tt). xnqc is also the power-down switch.
+* node 8 mV off in a trial wake-bench run with the step, tt). xnqc is also the
+* power-down switch.
 xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
 xnqc vqb vbq nq vss sg13_lv_nmos w=32u l=0.5u ng=8
-* cascode bias: a long diode on one 0.3 uA copy leaves xnq about 0.15 V
+* cascode bias: a long diode on one 0.3 uA copy leaves xnq 0.14 to 0.19 V
 xpq pq1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
 xpqc vbq pcas pq1 vdd sg13_lv_pmos w=0.6u l=1u
 xnbq vbq vbq vss vss sg13_lv_nmos w=0.3u l=16u
@@ -100,8 +101,8 @@ xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * three times against a 0.3 uA copy at rampn. Above about 25 mV/us (4 pF) rampn falls,
 * ramp rises and xrk holds bias_ok low, so the sequencer stays in reset until the
 * supply stops rising. This sees a 50 us power-on ramp and the tail of an RC rise
-* (tau 5 us) down to about 1.27 V, which a 1:1 mirror missed (release at 0.63 V and
-* at 0.99 V). The diode's current has to decay by the mirror ratio after the ramp,
+* (tau 5 us) to within about 55 mV of its end, which a 1:1 mirror missed (release at
+* 0.63 V and at 0.99 V, startup_slow bench, tt). The diode's current has to decay by the mirror ratio after the ramp,
 * and that sets the recovery (about 2 us after a 10 us ramp), so the gain is not
 * higher. A level detector was not used, because threshold voltages cannot tell
 * 1.0 V from 1.2 V over the corners and the supply keeps rising after any level.

@@ -82,3 +82,29 @@ A ramp slower than about 25 mV/us is still released before it ends, and the node
 ## A refresh restored half of a node's error
 
 One refresh was one clock, and all eight nodes (5.2 pF) dumped their error onto vqb (1 pF) through minimum switches. With every node started 100 mV off, one clock left them 38 to 48 mV off at fast_hot (refresh bench, refresh_clocks = 1, schematic). The refresh is now N_TIE clocks wide in the sequencer. Eight clocks were not enough at slow_cold, where a 200 mV start left 2.63 mV. With 16 clocks (1 us in 64 us) every node is within 0.11 mV of vqb after the refresh from 100 and 200 mV at every corner, and the kick on vqb is 64 to 140 mV (refresh bench, schematic).
+
+## Supply ripple and steps on the running filter
+
+The supply bench runs the whole filter with the sequencer and puts 5 mV of ripple (10 mVpp) on the supply at 100 kHz, 1 MHz and 10 MHz, then a 30 mV step up and back down, each in 100 ns. bias_ok and ready stayed high at every corner, and the worst QFG node was 5.9 mV off vqb at tt, 7.2 mV at slow_cold and 5.8 mV at fast_hot, which includes the nodes' and vqb's different responses during the disturbance (supply bench, schematic). The earlier estimate that 12 mV at 1 MHz would trip the detector ignored the diode's own resistance at low current. A slower, larger supply change (one that the detector sees) resets the sequencer and repeats the wake.
+
+## Long records
+
+Both are make targets and are not run by CI. Figures are schematic.
+
+`make hold` runs the hold bench (integ_a2 with the bias and six more QFG nodes on vqb, released at 2 us, 2 ms long) at fast_hot and slow_cold with the refresh off and on, and it was also run once at tt with the refresh on. The node's error against vqb:
+
+| corner | refresh | worst over 2 ms | at 2 ms |
+|---|---|---|---|
+| fast_hot | off | 76.3 mV | 76.3 mV |
+| fast_hot | on | 2.75 mV | 0.66 mV |
+| slow_cold | off | 6.99 mV | 6.99 mV |
+| slow_cold | on | 0.48 mV | 0.06 mV |
+| tt | on | 0.78 mV | 0.19 mV |
+
+Without the refresh the gate tunnelling moves a node by 0.038 mV/us at fast_hot, so it leaves the 10 mV bound about 0.26 ms after the release. With the refresh every node stays within 2.75 mV.
+
+`make refresh-periods` runs the whole filter with the sequencer for 200 us at fast_hot, which holds three refreshes (at 65.3, 129.3 and 193.3 us). 0.1 us before each refresh every node was 2.67 to 2.82 mV off vqb, and 1 us after its release 0.066 mV, so the error no longer builds up from one period to the next. The same deck at tt gave 0.46 to 0.64 mV before and 0.025 mV after, and at slow_cold 0.14 to 0.38 mV and 0.012 mV (run by `signoff sim records/essgmf_records.toml refresh_periods --corner CORNER`).
+
+## Power-down current from the vqb cascode
+
+The pd bench gives 0.654 uA at fast_hot, against 0.40 uA before the replica's sink was cascoded (schematic). About 225 nA of it runs through xrq and the cascode xnqc, which sits at 0 V gate with 1.29 V across it and leaks by drain-induced barrier lowering at 0.5 um, while xnq below it holds only 25 mV. The row still holds (1 uA). A longer cascode (1 um at the same W/L) is the likely fix and has not been tried yet.
