@@ -47,30 +47,45 @@ xnbn vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
 xpdbn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * VCM REPLICA
-* one side of the input pair at 6 uA over 36 kOhm of rppd, so vcm is the pair's gate
-* voltage with 0.22 V left for the tails
+* One side of the input pair at a quarter of its W/L (upper device W/4, lower device
+* 4L) and 6 uA, over 10 kOhm of rppd. The extra overdrive grows with temperature and
+* fast process as the tails' VDSsat does (97 mV at slow_cold, 151 mV at fast_hot), so
+* vcm stays between 0.64 V (fast_hot) and 0.68 V (slow_cold). With the pair's own W/L
+* over 36 kOhm it fell from 0.71 V to 0.58 V, and the tails were 35 mV short at
+* fast_hot, trim 111 (gm_cell bench operating point).
 xpv pv1 pg vdd vdd sg13_lv_pmos w=12u l=2u ng=20
 xpvc vcm pcas pv1 vdd sg13_lv_pmos w=12u l=1u ng=20
-xnvu vcm vcm vm vss sg13_lv_nmos w=8u l=1u
-xnvl vm vcm vs vss sg13_lv_nmos w=1.5u l=1.5u
-xrv vs vss vss rppd w=0.5u l=70u
+xnvu vcm vcm vm vss sg13_lv_nmos w=2u l=1u
+xnvl vm vcm vs vss sg13_lv_nmos w=1.5u l=6u
+xrv vs vss vss rppd w=0.5u l=20u
 
 * VQB REPLICA
-* four gm_cell loads in parallel at four tail currents, with their gate shifted by
-* the drop on xrq, so vqb stays about 0.21 V below the loads' common-mode gate over
-* process, temperature and trim. Four, because vqb charges the eight QFG nodes (5 pF)
-* until release: at one load's current it was still 6 mV from its final value 1.4 us
-* after enable. xrq balances the loads' margins at full swing, M2 at slow_cold against
-* M1 at fast_hot, gm_cell bench.
-xm1r xr cmir vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-xm2r cmir vqb xr vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xrq cmir vqb vss rppd w=2u l=81u
+* Three gm_cell loads in parallel, with their gate shifted by the drop on xrq, so vqb
+* sits 0.22 to 0.24 V below the loads' common-mode gate over process, temperature and
+* trim. The replica carries about 21 uA, because vqb charges the eight QFG nodes
+* (5 pF) until release: at one load's current it was still 6 mV from its final value
+* 1.4 us after enable.
+* - Three loads for about 3.5 loads' current, so their extra overdrive raises the
+*   shift at hot, where M1 needs it, and lowers it at cold, where M2 does.
+* - The sink is mostly an untrimmed copy of the reference with one tail's copy beside
+*   it, so the shift grows only a little with the trim code. With the whole sink on
+*   vbn the shift grew with the tail current, and M2 was -3.4 mV short at slow_cold,
+*   trim 111, while M1 was -3.1 mV short at fast_hot with 1.14 V, trim 000.
+* xrq balances M1 at fast_hot with 1.14 V, trim 111, against M2 at the same point
+* (gm_cell bench).
+xm1r xr cmir vdd vdd sg13_lv_pmos w=24u l=2u ng=6
+xm2r cmir vqb xr vdd sg13_lv_pmos w=12u l=0.5u ng=3
+xrq cmir vqb vss rppd w=2u l=80u
 * The sink is cascoded, since the QFG nodes follow the supply through C_2 and cmi
 * while an uncascoded sink let vqb follow it by only 0.83 (a 50 mV step left every
-* node 8 mV off in a trial wake-bench run with the step, tt). xnqc is also the
-* power-down switch.
-xnq nq vbn vss vss sg13_lv_nmos w=64u l=2u ng=8
+* node 8 mV off in a trial wake-bench run with the step, tt).
+xnq nq nr nqs vss sg13_lv_nmos w=33.6u l=2u ng=42
+xnqt nq vbn nqs vss sg13_lv_nmos w=16u l=2u ng=2
 xnqc vqb vbq nq vss sg13_lv_nmos w=32u l=0.5u ng=8
+* Power-down switch at the foot of the sink. With the cascode as the switch, the
+* stack leaked 0.21 uA at fast_hot with 1.29 V across it, and a longer cascode
+* leaked more. Three stacked devices leak 10 nA (pd bench, fast_hot).
+xsq nqs en vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * cascode bias: a long diode on one 0.3 uA copy leaves xnq 0.14 to 0.19 V
 xpq pq1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
 xpqc vbq pcas pq1 vdd sg13_lv_pmos w=0.6u l=1u
