@@ -4,9 +4,13 @@
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/essgmf_seq.vvp"]
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+.model to_analog_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n
 aseqin [clk en bias_ok] [clk_d en_d bias_ok_d] to_digital
-aseq [clk_d en_d bias_ok_d] [qfg_rst_d ready_d] seq_cosim
-aseqout [qfg_rst_d ready_d] [qfg_rst ready] to_analog
+aseq [clk_d en_d bias_ok_d] [qfg_rst_n_d ready_d] seq_cosim
+* qfg_rst comes out of the wrapper inverted, so that the starting operating point,
+* taken before the model has run, has the QFG switches closed
+aseqrst [qfg_rst_n_d] [qfg_rst] to_analog_inverted
+aseqrdy [ready_d] [ready] to_analog
 
 * CLOCK
 * 16 MHz with 1 ns edges through 50 Ohm
