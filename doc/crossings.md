@@ -1,10 +1,10 @@
 # Crossings
 
-The project's corners pair slow MOS with slow passives, the low supply and cold, and fast MOS with fast passives, the high supply and hot. The specification's ranges also allow the crossings below, which we run outside CI, once for each block's shortest bench. Every figure is from the schematic, at trim 100 with the input at vcm, through
+The project's corners pair slow MOS with slow passives, the low supply and cold, and fast MOS with fast passives, the high supply and hot. The specification's ranges also allow the crossings below, which we run outside CI, once for each block's shortest bench, at trim 100 with the input at vcm, through
 
     make crossings
 
-which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` for the benches gm_cell, cmfb, qfg (t_edge 1 ns, no skew), ac (the crossing's own temperature), wake and pd. crossings/crossings.toml holds the project's configuration and adds the crossings as corners. The slow_cold row comes from an earlier pass of the same benches that also swept the input common mode, the trim code and the release edges, and it gives the worst of those points.
+which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` for the benches gm_cell, cmfb, qfg (t_edge 1 ns, no skew), ac (the crossing's own temperature), wake and pd. crossings/crossings.toml holds the project's configuration and adds the crossings as corners. The gm_cell bench is all schematic. The ac, cmfb, wake and pd benches simulate the drawn integ_a2 from its extracted layout and the other blocks from their schematics.
 
 | crossing | MOS | supply | temperature | rppd, MIM |
 |---|---|---|---|---|
@@ -17,28 +17,31 @@ which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --sampl
 
 ## Results
 
+These figures were taken after the vcm and vqb replicas changed (design notes, "Tail and load headroom: replicas that follow temperature, not the trim code"). The qfg bench probes the QFG nodes by name, and the extracted integ_a2 loses those names, so in `make crossings` it gave no value at any crossing. Its row below comes from the same runs on the schematic:
+
+    signoff sim crossings/crossings.toml qfg --corner CROSSING --samples 0 --schematic --at t_edge=1n --at t_skew=0
+
 | figure | limit | slow_cold | fast_hot_low | slow_fastrc_cold | slow_fastrc_hot | fast_slowrc_cold | fast_slowrc_hot |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 0.7 to 1.4 | 0.758 (at 85 C) | 1.033 | 1.229 | 0.990 | 0.975 | 0.794 |
-| dc_gain (dB) | -1 to 1 | -0.21 | -0.39 | -0.20 | -0.38 | -0.22 | -0.37 |
-| integrator gain (dB) | at least 30 | 38.7 | 33.2 | 38.9 | 33.3 | 38.3 | 33.8 |
-| pair upper device margin (mV) | at least 0 | 161.4 | **-3.5** | 188.1 | 78.8 | 109.4 | 1.2 |
-| tail margin (mV) | at least 0 | 39.6 | 3.6 | 48.0 | 2.4 | 83.3 | 36.6 |
-| M1 margin (mV) | at least 0 | 34.2 | 16.4 | 30.9 | **-3.5** | 105.4 | 70.9 |
-| M2 margin (mV) | at least 0 | 6.4 | 93.8 | 97.9 | 32.6 | 231.0 | 171.2 |
-| CMFB phase margin, worst loop (deg) | at least 45 | 58.7 | 58.2 | 57.7 | 59.8 | 55.9 | 59.2 |
-| QFG node error (mV) | at most 10 | 0.93 | 0.56 | 0.51 | 0.60 | 0.55 | 0.51 |
-| qfg_rst release / ready (us) | at most 5 | 1.44 / 3.32 | 1.38 / 3.25 | **no run** | 1.44 / 3.32 | 1.38 / 3.25 | 1.38 / 3.25 |
-| wake common-mode error (mV) | at most 10 | 0.25 | 0.21 | **no run** | 0.16 | 0.39 | 0.25 |
-| power-down current (uA) | at most 1 | 0.00015 | 0.377 | 0.00015 | 0.037 | 0.0040 | 0.396 |
+| f3db (MHz) | 0.7 to 1.4 | 0.924 | 1.041 | 1.224 | 0.994 | 0.966 | 0.797 |
+| dc_gain (dB) | -1 to 1 | -0.20 | -0.41 | -0.20 | -0.48 | -0.22 | -0.37 |
+| integrator gain (dB) | at least 30 | 39.1 | 32.7 | 38.9 | 31.4 | 38.2 | 33.7 |
+| pair upper device margin (mV) | at least 0 | 188.6 | 3.8 | 187.9 | 86.1 | 106.3 | 5.1 |
+| tail margin (mV) | at least 0 | 52.8 | 58.1 | 46.0 | 55.3 | 57.7 | 66.8 |
+| M1 margin (mV) | at least 0 | 57.6 | 18.0 | 28.5 | 3.2 | 76.0 | 61.3 |
+| M2 margin (mV) | at least 0 | 60.8 | 21.1 | 103.0 | **-46.1** | 293.5 | 142.4 |
+| CMFB phase margin, worst loop (deg) | at least 45 | 59.2 | 58.8 | 58.3 | 60.5 | 56.8 | 59.8 |
+| QFG node error (mV), schematic | at most 10 | 0.70 | 0.59 | 0.53 | 0.76 | 0.52 | 0.53 |
+| qfg_rst release / ready (us) | at most 5 | 1.44 / 1.69 | 1.38 / 1.63 | 1.44 / 1.69 | 1.44 / 1.69 | 1.38 / 1.63 | 1.38 / 1.63 |
+| wake common-mode error (mV) | at most 10 | 0.28 | 0.17 | 0.20 | 0.17 | 0.36 | 0.23 |
+| power-down current (uA) | at most 1 | 0.00016 | 0.396 | 0.00016 | 0.041 | 0.0043 | 0.416 |
 
-The slow_cold pass also swept the trim code and the input common mode of the gm_cell bench. It found no miss there, and its worst points are in the table. A gm_cell run of fast_hot_low over the same sweep gave M1 -1.26 mV at trim 000 (16.4 mV at trim 100), the pair upper device -34.3 mV (trim 000, input 30 mV high) and the tail -35.9 mV (trim 111, input 30 mV low).
+The project's gm_cell bench covers the trim codes and the input common-mode range at tt, slow_cold and fast_hot, and fast_hot_low is its fast_hot corner at 1.14 V (load_m1_saturation_low_supply, 9.1 mV at trim 111).
 
-At slow_cold and slow_fastrc_cold the pd bench prints 0.00015 uA, which signoff does not take as a figure in uA, so those two runs gave no judged value.
+The earlier run, on the cells before the replicas changed, gave M1 -3.5 mV and M2 32.6 mV at slow_fastrc_hot, the pair upper device -3.5 mV at fast_hot_low, and no wake figure at slow_fastrc_cold.
 
 ## Misses
 
-- **M1 at fast_hot_low, trim 000 (-1.26 mV).** The QFG shift comes from the drop on the vqb replica's resistor, which shrinks with the trim code's current and with bcs passives, while the low supply leaves the load less room. It is kept as a CI row, load_m1_saturation_low_supply (the fast_hot corner at 1.14 V, over the three trim codes), and the row is pending.
-- **M1 at slow_fastrc_hot (-3.5 mV, trim 100).** The same drop is smallest with bcs rppd, and at 85 C slow MOS need the largest VSDsat of M1. No project corner pairs slow MOS with fast passives, so the case is listed (crossing_m1_slow_fastrc_hot in signoff/pending).
-- **Pair upper device at fast_hot_low (-3.5 mV at trim 100).** This is the pair_saturation case of fast_hot, already pending, with the same cause.
-- **wake bench at slow_fastrc_cold.** The transient's starting operating point does not converge ("timestep too small"), so the bench gives no figure. The same bench runs at slow_cold. It is listed (crossing_wake_slow_fastrc_cold), because we have not yet told a simulator failure from a bias that does not start.
+- **M2 at slow_fastrc_hot (-46.1 mV, trim 100).** The tail, M1 and M2 together have only 12.4 mV at this crossing (55.3 + 3.2 - 46.1 mV). Slow pMOS at 85 C need 412 mV for the two loads' saturation voltages, and the 1.14 V supply leaves them 369 mV above the output (gm_cell bench operating point). The vcm replica follows the nMOS pair and tail, so it keeps the tail's share and the loads take the shortfall. The bias can only divide the 12.4 mV, and the gm_cell's stack would have to change to clear this crossing. Before the replicas changed, the three had 31.5 mV here. The case is listed (crossing_m2_slow_fastrc_hot in signoff/pending).
+- **Pair upper device at fast_hot_low.** It is met at trim 100 (3.8 mV). The pair_saturation row, which is pending, is the same device at trim 000 with the input 30 mV high.
+- **wake bench at slow_fastrc_cold.** It now runs. Its starting operating point had failed because the co-simulated sequencer's outputs are 0 there, before the model has run, which left the QFG switches open with the bias powered down (design notes, "Wake bench without an operating point: the co-simulated sequencer at the start").

@@ -163,3 +163,85 @@ Without the refresh the gate tunnelling moves a node by 0.038 mV/us at fast_hot,
 ## Power-down current from the vqb cascode
 
 The pd bench gives 0.654 uA at fast_hot, against 0.40 uA before the replica's sink was cascoded (schematic). About 225 nA of it runs through xrq and the cascode xnqc, which sits at 0 V gate with 1.29 V across it and leaks by drain-induced barrier lowering at 0.5 um, while xnq below it holds only 25 mV. The row still holds (1 uA). A longer cascode (1 um at the same W/L) is the likely fix and has not been tried yet.
+
+## Tail and load headroom: replicas that follow temperature, not the trim code
+
+This is the third recorded attempt on tail_saturation, and it also brings back load_m2_saturation at slow_cold and both M1 rows at fast_hot. Figures are from the gm_cell bench on the schematic.
+
+We worked out the budget first. M1's margin and M2's margin add up to vdd less the output level and both saturation voltages, and the QFG shift (the drop on xrq) only moves margin from one device to the other. The tail's margin and M2's margin share vcm, since a higher vcm raises the tail's VDS and the output level alike. Before the change the rows stood as follows:
+
+| point | tail | M1 | M2 |
+|---|---|---|---|
+| slow_cold, trim 000 / 100 / 111 | 71.6 / 52.4 / 39.6 mV | 27.3 / 55.1 / 75.5 mV | 79.1 / 31.5 / -3.4 mV |
+| tt, trim 111 | 1.6 mV | 63.8 mV | 71.4 mV |
+| fast_hot, trim 000 / 100 / 111 | 6.4 / -18.8 / -34.9 mV | 0.9 / 28.2 / 49.1 mV | 309 / 259 / 223 mV |
+| fast_hot at 1.14 V, trim 000 / 111 | | -3.1 / 42.8 mV | 135.8 / 51.2 mV |
+
+Tail figures are at the input common mode 30 mV low, where they are worst. From these figures:
+
+- The tail needs about 50 mV more vcm at fast_hot and about 15 mV more at tt, and slow_cold has about 40 mV to spare. vcm came from a replica of one pair side over 36 kOhm of rppd, which drops least at fast_hot (bcs), while the tail's VDSsat grows from 97 mV at slow_cold to 151 mV at fast_hot.
+- The shift grew by about 75 mV from trim 000 to 111, because the replica's sink was a copy of vbn. The split that balances M1 and M2 moves by less than 10 mV over the codes, so the sink should follow the code only a little.
+- At 1.14 V, trim 100, the balanced split needs about 30 mV more shift at fast_hot than at slow_cold, so the shift should grow with temperature.
+
+Changes in the bias (cells/bias.sp), none in the gm_cell:
+
+- The vcm replica is one pair side at a quarter of the pair's W/L (2u/1u over 1.5u/6u) at 6 uA, over 10 kOhm of rppd (20 um). Its extra overdrive grows with temperature and fast process. vcm is now 0.68, 0.66 and 0.64 V at slow_cold, tt and fast_hot (0.71, 0.64 and 0.58 V before, gm_cell bench operating point at trim 100).
+- The vqb replica's sink is 42 fingers copied from the untrimmed reference plus one tail's copy on vbn (about 21 uA at tt), and the replica has three loads' devices instead of four, so each carries more current than a gm_cell load. xrq is 80 um (81 um before).
+
+Steps on the way, each judged on the same bench at the three corners:
+
+- An untrimmed sink alone flattened M2 over the code at slow_cold (29.6 to 36.7 mV) but left M1 at fast_hot, trim 111, at 0.4 mV, because the shift then fell with temperature.
+- Replica loads at twice a gm_cell load's density (two loads' devices) turned the shift's temperature trend by 27 mV between slow_cold and fast_hot, about 15 mV too much once xrq was set. Three loads' devices were kept.
+- The pair replica at twice the density, by doubling its current to 12 uA (7 uW more), turned vcm's trend by only 30 mV. At three times the density (W/L over 3) the tail reached 3.2 mV at fast_hot, trim 111, with vcm held at slow_cold. The quarter W/L was kept.
+
+| row, worst point | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| tail_saturation | 15.2 mV (trim 111) | 16.4 mV (trim 111) | 17.0 mV (trim 111) |
+| load_m1_saturation | 51.8 mV (trim 111) | 33.7 mV (trim 111) | 15.9 mV (trim 111) |
+| load_m2_saturation | 54.0 mV (trim 111) | 83.0 mV (trim 111) | 186.7 mV (trim 111) |
+| load_m1_saturation_low_supply | | | 9.1 mV (trim 111) |
+| pair_saturation | 158.4 mV | 61.9 mV | -26.8 mV (trim 000, input 30 mV high) |
+| integrator_gain | 39.1 dB | 35.9 dB | 33.5 dB |
+
+The worst M1 point moved from trim 000 to trim 111, since the shift now grows less with the code than M1's own VSDsat. At fast_hot with 1.14 V and trim 111, which is not a row for M2, M2 keeps 14.9 mV beside M1's 9.1 mV, and the tail 40.4 mV at the input common mode. pair_saturation improved by 7 mV at its worst point and stays pending. The higher tail VDS raised the tail current at fast_hot, trim 100, from 6.0 to 6.2 uA, while Gm moved by under 1% because the degeneration sets it.
+
+At the crossing of slow MOS, fast passives, 85 C and 1.14 V the change costs M2 its margin: -46.1 mV against 32.6 mV before, with M1 at 3.2 mV against -3.5 mV (crossings run, trim 100). The tail, M1 and M2 there have 12.4 mV between them, against 31.5 mV before, since the higher tail VDS also raised the currents. No project corner holds this case, and it is listed with its cause in the crossings document.
+
+### Benches after the change
+
+Run at tt, slow_cold and fast_hot through `signoff sim`. The ac, hd3, wake, function, cmfb, pd, power, offset and noise benches simulate the drawn integ_a2 from its extraction. The qfg, refresh, startup, startup_slow and supply benches were run with --schematic (see "QFG nodes of the extracted integ_a2 cannot be probed").
+
+| row, worst point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| f3db (over temperature) | 0.888 MHz | 0.753 MHz | 1.285 MHz |
+| dc_gain | -0.29 dB | -0.20 dB | -0.38 dB |
+| dc_gain_input_cm | -0.34 dB | -0.26 dB | -0.42 dB |
+| hd3 | -51.1 dBc | -48.5 dBc | -52.6 dBc |
+| cmfb_pm / cmfb_pm_trim | 58.7 / 58.3 deg | 59.2 / 58.7 deg | 58.2 / 57.8 deg |
+| cmfb_pm_a2 mismatch, tied / released | 60.8 / 71.1 deg | 61.0 / 70.9 deg | 60.4 / 70.9 deg |
+| wake_cm_at_ready | 0.23 mV | 0.29 mV | 0.20 mV |
+| wake_ready | 1.63 us | 1.69 us | 1.63 us |
+| function (two tones) | 63.0 dB | 65.0 dB | 60.4 dB |
+| startup_qfg / startup_ready | 0.10 mV / 13.19 us | 0.04 mV / 12.94 us | 0.34 mV / 13.44 us |
+| startup_slow_qfg / startup_slow_cm | 1.34 / 7.71 mV | 3.97 / 5.39 mV | 1.27 / 9.77 mV |
+| supply_qfg (bias_ok and ready held) | 5.79 mV | 7.39 mV | 5.68 mV |
+| refresh_restore | 0.047 mV | 0.051 mV | 0.113 mV |
+| qfg_hold / qfg_hold_mismatch | 0.67 / 0.52 mV | 0.71 / 1.01 mV | 0.58 / 0.58 mV |
+| integrator_cm_mismatch | 12.2 mV | 10.1 mV | 14.1 mV |
+| pd_current | 0.013 uA | 0.00016 uA | 0.416 uA |
+| power | 210.9 uW | 182.3 uW | 249.2 uW |
+| noise | 237.0 uV | | |
+
+## Power-down current from the vqb cascode: switch at the foot of the sink
+
+A longer cascode (64u/1u, the same W/L) raised the pd bench's figure at fast_hot from 0.586 to 0.618 uA (with the new replica, schematic). The leak is set by the sink below the cascode, about 50 um of L = 2u devices at VGS = 0 that held 49 mV, and a wider cascode lets them hold less. A 16u/0.13u switch at the foot of the sink, on en, now opens in power-down, and the three stacked devices leak 10 nA. The pd bench gives 0.416 uA at fast_hot, 0.013 uA at tt and 0.00016 uA at slow_cold. The cascode still holds the sink's drain, so vqb follows the supply as before (supply and startup_slow rows in the table of benches after the change).
+
+## Wake bench without an operating point: the co-simulated sequencer at the start
+
+The wake bench stopped at slow MOS, fast passives and -40 C because its starting operating point had the QFG switches open with the bias powered down. d_cosim holds every output of the Verilog model at 0 in the operating point, before the model has run, so qfg_rst was low there. The RTL drives qfg_rst high whenever en is low, through its asynchronous reset, so the state never occurs in silicon. With the switches open and the bias off, the eight QFG nodes are held only by gate tunnelling and junction leakage, of the order of 1e-18 A at ss and -40 C, and gmin stepping, source stepping and the transient operating point all failed. With qfg_rst tied high by hand the same netlist converged at once. At slow_cold the transient operating point happened to succeed, and it also succeeded at slow_fastrc_cold with the replicas changed above, after gmin and source stepping had failed, so the fault was in the bench and not in the bias.
+
+The cosimulation wrapper now passes qfg_rst out inverted, and benches/sequencer.sp inverts it back in its bridge, so that 0 in the operating point reads as the reset state. The operating point then converges by gmin stepping, with the present cells and also with the cells of the crossings run (commit 0fc78a3), which gave release at 1.44 us, ready at 3.32 us and 0.20 mV of common-mode error at slow_fastrc_cold (crossings configuration, wake bench, schematic). Every bench that includes the sequencer (wake, function, startup, startup_slow, supply, refresh_periods) starts from this state.
+
+## QFG nodes of the extracted integ_a2 cannot be probed
+
+The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The extracted integ_a2 names them net_28_65_40_02 and net_45_3_42_05, since the sign-off's renaming leaves some symmetric nets with Magic's names (also the loads' xp and xn nets), so these benches give no value on the configuration that simulates the drawn cell. The same happens with the cells as they were before this work (refresh bench, tt). Their figures in the table of benches after the change were therefore run with --schematic. Labels on the QFG nets in the layout script would give the nets their names, and this is not done here.
