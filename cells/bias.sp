@@ -86,7 +86,8 @@ xnqc vqb vbq nq vss sg13_lv_nmos w=32u l=0.5u ng=8
 * stack leaked 0.21 uA at fast_hot with 1.29 V across it, and a longer cascode
 * leaked more. Three stacked devices leak 10 nA (pd bench, fast_hot).
 xsq nqs en vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-* cascode bias: a long diode on one 0.3 uA copy leaves xnq 0.14 to 0.19 V
+* cascode bias: a long diode on one 0.3 uA copy leaves the sink 0.15 to 0.24 V
+* (slow_cold to fast_hot, gm_cell bench operating point), and xsq drops under 1 mV
 xpq pq1 pg vdd vdd sg13_lv_pmos w=0.6u l=2u
 xpqc vbq pcas pq1 vdd sg13_lv_pmos w=0.6u l=1u
 xnbq vbq vbq vss vss sg13_lv_nmos w=0.3u l=16u
