@@ -252,12 +252,17 @@ proc ntie {x1 x2 y} {
 }
 
 # PORT LABELS
-proc port_label {net bandname} {
+# A plain label only names an inner net in the extraction, which lets benches probe it.
+proc net_label {net bandname} {
     global reach band
     set x [lindex [lsort -real $reach($bandname,$net)] 0]
     set y $band($bandname,$net)
     box [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net c metal3
+}
+
+proc port_label {net bandname} {
+    net_label $net $bandname
     port make
 }
 
@@ -644,6 +649,11 @@ foreach {net bandname} {vss A_lo vdd D_hi vbn A_hi ap B_hi an B_hi bp B_hi bn B_
                         vcm B_hi outp B_hi outn B_hi cmo B_hi cmi D_lo vqb C_hi
                         rst C_lo rstb C_lo} {
     port_label $net $bandname
+}
+
+# QFG NODES
+foreach net {qfga qfgb} {
+    net_label $net C_hi
 }
 
 select top cell
