@@ -5,7 +5,7 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps
 
 all: rtl
 
@@ -35,6 +35,13 @@ hold: rtl
 # whole filter over three refresh periods at fast_hot
 refresh-periods: rtl
 	$(SIGNOFF) sim $(RECORDS) refresh_periods --corner fast_hot --out build/refresh-periods
+
+# linear power-on ramps of 300 us and 1 ms, each run ending 20 us after its ramp
+ramps: rtl
+	@status=0; for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) startup_ramps --corner $$corner --at shape=0 --at t_ramp=300u,1m \
+	    --at t_tail=20u --out build/ramps-$$corner || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) tests/run.py

@@ -1,8 +1,8 @@
 essgmf start-up on a slow supply ramp and on an RC-shaped supply rise
 .param trim=4 shape=0
-* shape 0 is a 50 us linear ramp, shape 1 an RC rise with tau = 5 us
-.param t_ramp=50u tau_rise=5u
-.csparam t_stop={shape<0.5 ? 65u : 35u} v_final={vdd}
+* shape 0 is a linear ramp over t_ramp, shape 1 an RC rise with time constant tau_rise
+.param t_ramp=50u tau_rise=5u t_tail=15u
+.csparam t_stop={shape<0.5?t_ramp+t_tail:7*tau_rise} v_final={vdd}
 
 * SUPPLY AND CONTROLS
 * en and the trim pins follow the supply, as when they are tied to it
