@@ -134,6 +134,36 @@ The limit on the gain is the recovery after the ramp ends, since the diode's cur
 
 A ramp slower than about 25 mV/us is still released before it ends, and the nodes then take about 0.02 to 0.07 of the rest of the rise until the next refresh (RC rise above, 52 to 54 mV left at release). The datasheet must ask for a power-on ramp faster than that, or one that settles within a refresh period.
 
+## QFG nodes released on a power-on ramp slower than the detector
+
+A 100 us linear ramp to the corner's supply (12 mV/us at tt) is slow enough for the ramp detector, so bias_ok rose part-way up. The release came at 0.71 V at tt, 0.87 V at slow_cold and 0.68 V at fast_hot. With the refresh every 1024 clocks the nodes were 111 mV off vqb at tt and 90 mV at slow_cold before the first refresh, and the output common mode was 39 and 27 mV off vcm with ready high (startup_slow bench with t_ramp = 100u, schematic, sequencer before this change).
+
+The earlier estimate of 0.02 to 0.07 of the remaining rise holds only near the top of the supply. vqb is far below its regulated value at 0.7 V and rises slowly, while the nodes follow the supply through C_2. In the tt trace of that run, a node moved against vqb by 0.54 of the supply change in the first microsecond after the release, by about 0.3 at 0.85 V, 0.05 at 1.0 V and 0.015 above 1.1 V. At slow_cold the first microsecond gave 0.63.
+
+We kept the detector and changed the refresh timing in the sequencer. After every release the refresh period starts at N_FAST = 24 clocks (1.5 us, with the nodes open for 0.5 us of it) and doubles after every N_STEP = 16 refreshes, through 48, 96, 192, 384 and 768 clocks, to N_REF = 1024. The fast part lasts 1.51 ms. Each period is then between an eighth and a sixteenth of the time since the release, so between two refreshes a node can drift only by the fraction above times that share of the rise since the release, whatever the ramp's length. At the start the node is open for 0.5 us only. By the fractions above, a 24 mV/us ramp released at 0.9 V at slow_cold would leave about 8 mV, which is an estimate and the steepest case that the detector lets through. The change costs the sequencer 7 flip-flops (22 in all, by a Yosys generic synthesis).
+
+The first two tries were too slow at the start. N_FAST = 64 with 8 refreshes a step left 17.9 mV at tt on the 100 us ramp, and N_FAST = 32 with 16 refreshes a step left 6.5 mV at tt and 7.6 mV at slow_cold (trial runs of the same deck, schematic). With N_FAST = 24 a 70 us ramp at tt, released at 0.84 V, gave 3.8 mV (trial run, schematic).
+
+| startup_slow, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 50 us ramp, tt | 1.20 V | 0.53 mV | 7.8 mV |
+| 50 us ramp, slow_cold | 1.14 V | 0.45 mV | 5.2 mV |
+| 50 us ramp, fast_hot | 1.32 V | 0.54 mV | 10.7 mV |
+| RC rise, tau 5 us, tt | 1.146 V | 0.53 mV | 7.9 mV |
+| RC rise, tau 5 us, slow_cold | 1.087 V | 0.48 mV | 5.2 mV |
+| RC rise, tau 5 us, fast_hot | 1.268 V | 0.55 mV | 10.8 mV |
+| 100 us ramp, tt | 0.707 V | 3.60 mV | 8.4 mV |
+| 100 us ramp, slow_cold | 0.867 V | 4.26 mV | 5.4 mV |
+| 100 us ramp, fast_hot | 0.676 V | 3.62 mV | 23.7 mV |
+
+The 100 us ramp is a CI row at every corner (startup_slow_long_qfg and startup_slow_long_cm), and each of its runs takes about 5 minutes. The nodes' figures on the 50 us ramp and the RC rise went up from 0.06 to 0.6 mV, because every measurement window now holds refreshes, which leave the nodes about 0.5 mV off vqb while they are tied.
+
+The output common mode on the 100 us ramp at fast_hot is 23.7 mV off vcm against the 25 mV of the startup_slow_cm row. That error is set by the CMFB at 0.68 V of supply and not by the QFG nodes. ready rises with bias_ok, which on a slow ramp comes before the supply is up, and the sequencer cannot tell. A level condition on bias_ok would be the fix, and it belongs to the bias block.
+
+More frequent refreshes reach the output. The function bench (two tones, windowed from 11 to 21 us, which now holds the 24-clock refreshes) gave 34.23 uV of the 6 MHz tone and 62.99 dB of rejection at tt, against 33.75 uV and 63.11 dB with the 1024-clock refresh (function bench, schematic with integ_a2 extracted). The 24-clock train is at 667 kHz, and its ninth harmonic falls on 6 MHz. The rejection was 64.67 dB at slow_cold and 60.78 dB at fast_hot. The wake bench gave an amplitude error from ready of 0.005 dB at tt, 0.013 dB at slow_cold and 0.003 dB at fast_hot.
+
+The datasheet no longer needs to limit the power-on ramp to the detector's speed, as the note on the slow or RC-shaped power-on asked. Note that `make refresh-periods` (see Long records) was recorded with a 1024-clock period from the release. Its 200 us run now holds the 24-, 48- and 96-clock refreshes, so its three measured refreshes are 1.5 us apart. A record of the settled period needs a run of about 1.7 ms and has not been made.
+
 ## A refresh restored half of a node's error
 
 One refresh was one clock, and all eight nodes (5.2 pF) dumped their error onto vqb (1 pF) through minimum switches. With every node started 100 mV off, one clock left them 38 to 48 mV off at fast_hot (refresh bench, refresh_clocks = 1, schematic). The refresh is now N_TIE clocks wide in the sequencer. Eight clocks were not enough at slow_cold, where a 200 mV start left 2.63 mV. With 16 clocks (1 us in 64 us) every node is within 0.11 mV of vqb after the refresh from 100 and 200 mV at every corner, and the kick on vqb is 64 to 140 mV (refresh bench, schematic).
