@@ -10,7 +10,7 @@ include layout/layout.mk
 all: rtl
 
 # whole filter at tt: frequency response and the two-tone function bench
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
@@ -28,16 +28,16 @@ check: rtl layout test
 RECORDS := records/essgmf_records.toml
 
 # 2 ms QFG hold of one integrator, refresh on and off
-hold: rtl
+hold: rtl layout
 	$(SIGNOFF) sim $(RECORDS) hold --corner fast_hot --at refresh=0,1 --out build/hold-fast_hot
 	$(SIGNOFF) sim $(RECORDS) hold --corner slow_cold --at refresh=0,1 --out build/hold-slow_cold
 
 # whole filter over three refresh periods at fast_hot
-refresh-periods: rtl
+refresh-periods: rtl layout
 	$(SIGNOFF) sim $(RECORDS) refresh_periods --corner fast_hot --out build/refresh-periods
 
 # linear power-on ramps of 300 us and 1 ms, each run ending 20 us after its ramp
-ramps: rtl
+ramps: rtl layout
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) startup_ramps --corner $$corner --at shape=0 --at t_ramp=300u,1m \
 	    --at t_tail=20u --out build/ramps-$$corner || status=1; \
@@ -53,7 +53,7 @@ test:
 CROSSINGS := slow_cold:-40 fast_hot_low:85 slow_fastrc_cold:-40 slow_fastrc_hot:85 \
              fast_slowrc_cold:-40 fast_slowrc_hot:85
 
-crossings: rtl
+crossings: rtl layout
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
 	  run="$(SIGNOFF) sim crossings/crossings.toml --corner $$corner --samples 0"; \
@@ -68,7 +68,7 @@ crossings: rtl
 # MISMATCH, 100 SAMPLES
 # the benches of the mismatch rows with 100 fixed seeds; outside CI, figures
 # recorded in doc/mismatch.md
-mismatch100: rtl
+mismatch100: rtl layout
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 100 \
 	    --out build/mismatch100/offset-$$corner || status=1; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found by reading the plan and the specification, each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
+Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), and by the corner, crossing and layout runs since (rows 17 to 21), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Faults found by reading the plan and the specification, each with its failing ca
      - Gate tunnelling, not vqb, sets a released QFG node's DC, so the QFG shift drifts and an .op with the switches open starts from a leaked point.
      - Serious
      - M2 is 4u/0.5u (2 um2), C_T is 0.62 pF, the sequencer refreshes every node for one clock in 1024, and every .op-based bench runs with qfg_rst high. The CMFB loop's released state comes from a transient.
-     - gm_cell bench prints M2's gate current and the drift (0.04 mV/us at fast_hot); cmfb bench, whose released state comes from a transient with tone injection (cmfb_pm row); qfg bench (qfg_hold row). The 2 ms hold transient is not built yet (pending).
+     - gm_cell bench prints M2's gate current and the drift (0.04 mV/us at fast_hot); cmfb bench, whose released state comes from a transient with tone injection (cmfb_pm row); qfg bench (qfg_hold row). ``make hold`` runs the 2 ms hold at fast_hot and slow_cold with the refresh off and on (recorded in the design notes).
    * - 3
      - Input pairs in triode at fast_hot, because the input device's VDS equals its VGS and the signal takes about 0.1 V of it.
      - Serious
      - Input devices in moderate inversion with vcm from a replica of one pair side and its tail, and the input common-mode range narrowed to vcm +/- 30 mV.
-     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row at vicm 0 and +30 mV: -3 and -28 mV at fast_hot, pending after two attempts); hd3 rows; dc_gain_input_cm row.
+     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row over vicm -30, 0, +30 mV and trim 000, 100, 111: -26.8 mV at fast_hot, trim 000, vicm +30 mV, pending after three recorded attempts); hd3 rows; dc_gain_input_cm row.
    * - 4
      - The noise sizing rule (tail and load gm at most 2 Gm) needed 0.3 to 0.38 V of saturation voltage, which the headroom cannot give.
      - Serious
@@ -66,4 +66,54 @@ Faults found by reading the plan and the specification, each with its failing ca
      - If the clock stops after ready, the QFG nodes drift (the plan estimated 0.1 mV/us at fast_hot; the gm_cell bench gives 0.04 mV/us) while ready stays high.
      - Serious
      - The pin table states that clk must run whenever en is high. The no-clock mode is limited to a clock that has been absent since enable.
-     - README pin table. The hold transient with the refresh off (pending) will show the drift.
+     - README pin table. ``make hold`` with the refresh off shows the drift (recorded in the design notes).
+   * - 12
+     - A slow or RC-shaped power-on with en tied to vdd. A 50 us ramp released the QFG nodes at 0.63 V and left them 146 to 152 mV off vqb with ready high, and an RC rise (tau 5 us) left them 37 mV off. The ramp detector cannot see the tail of an RC rise or a slow ramp.
+     - Serious
+     - The vqb replica's sink is cascoded, so vqb follows the supply as the nodes do (a 50 mV supply step had left the nodes 8 mV off). The ramp detector is three times as sensitive (bias_ok low above about 25 mV/us). After each release the sequencer refreshes every 24 clocks and doubles the period after every 16 refreshes up to 1024, so a ramp too slow for the detector moves the nodes only briefly between refreshes.
+     - startup_slow_qfg and startup_slow_cm rows (50 us ramp and RC rise) and startup_slow_long_qfg (100 us ramp) at every corner; startup rows; ``make ramps`` (300 us and 1 ms ramps, recorded).
+   * - 13
+     - A refresh restored only about half of a node's error, because all eight nodes were tied to 1 pF of vqb for one clock. The error ratcheted towards 5 mV at fast_hot.
+     - Serious
+     - Each refresh ties the nodes for N_TIE = 16 clocks.
+     - refresh_restore row (integ_a2 with six more nodes on vqb, started 100 and 200 mV off, every corner); ``make hold`` and ``make refresh-periods`` at fast_hot (recorded).
+   * - 14
+     - The margin rows ran at one input common mode and one trim code. Over vicm +/- 30 mV and trim 000 to 111 the tail was 35 mV short at fast_hot, M2 3 mV short at slow_cold and M1 3 mV short at fast_hot with 1.14 V.
+     - Serious
+     - The vcm replica runs at a quarter of the pair's W/L over 10 kOhm, so the tails' headroom grows with temperature. The vqb replica's sink follows the trim code only in part, so the QFG shift no longer grows with the code. The input pair's upper device stays short at fast_hot after three recorded attempts.
+     - Every margin row over vicm -30, 0, +30 mV and trim 000, 100, 111; load_m1_saturation_low_supply (fast_hot at 1.14 V); cmfb_pm_trim (trim 000 and 111). pair_saturation is pending.
+   * - 15
+     - The CMFB holds every output common mode about 11 mV above vcm at fast_hot, and 4.5 to 16.4 mV with mismatch.
+     - Minor
+     - None. The error stays inside the +/- 30 mV input range over which the next integrator's margins are run.
+     - integrator_cm_mismatch row (10 seeds, every corner); ``make mismatch100`` (recorded in doc/mismatch.md).
+   * - 16
+     - The power row leaves out the sequencer's 16 MHz clock power.
+     - Minor
+     - None yet. It comes with the synthesized sequencer in the power and power-down benches.
+     - Pending (pd_synthesized_sequencer).
+   * - 17
+     - A power-on ramp slower than the detector (100 us) raises bias_ok and ready with the supply near 0.7 V. The QFG nodes stay within 4 mV of vqb, but the output common mode is up to 74 mV off vcm at fast_hot until the supply is up, with ready high.
+     - Serious
+     - Not fixed. ready follows bias_ok, which has no supply-level condition. A headroom comparator tried on a copy of the vqb replica tripped at 0.57 V, too low. A comparator on a stack that needs more headroom than the gm_cell is the likely fix.
+     - startup_slow_long_cm row at every corner, pending with its figure.
+   * - 18
+     - At slow MOS, fast passives, 85 C and 1.14 V the tail, M1 and M2 have 12 mV of margin between them, and M2 is 46 mV short.
+     - Serious
+     - Not fixed. No bias setting clears it, since the stack itself is short there. A change of the gm_cell's device stack is needed.
+     - Crossings run (doc/crossings.md), listed as pending.
+   * - 19
+     - Drawing integ_a2: the kit's Magic MIM generator draws no side over 30 um, Magic writes rppd without its EXTBlock layer, outp and outn on neighbouring tracks coupled 42.9 fF, and the extraction named the QFG nodes after Magic's coordinates, so the benches could not probe them.
+     - Minor
+     - Each 39.3 um capacitor is two units of the same capacitance, the layout build adds EXTBlock, other nets run between outp and outn (9.1 fF), and the QFG nets are labelled in the layout.
+     - integ_a2 sign-off (DRC, LVS, extraction, integ_a2_unity_gain row); the f3db row and every bench that probes a QFG node run on the extracted integ_a2.
+   * - 20
+     - The co-simulated sequencer holds its outputs at 0 in the starting operating point, so the benches started with the QFG switches open and the bias off, which never occurs in silicon. The wake bench found no operating point at slow MOS, fast passives and -40 C.
+     - Minor
+     - qfg_rst crosses the co-simulation inverted and is inverted back in the bridge, so the operating point starts from the reset state.
+     - Wake bench in the crossings run; every bench that includes the sequencer.
+   * - 21
+     - The cascode on the vqb replica's sink raised the power-down current at fast_hot from 0.40 to 0.654 uA.
+     - Minor
+     - A switch at the foot of the sink opens in power-down.
+     - pd_current row (0.416 uA at fast_hot).

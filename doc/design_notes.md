@@ -174,21 +174,20 @@ The supply bench runs the whole filter with the sequencer and puts 5 mV of rippl
 
 ## Long records
 
-Both are make targets and are not run by CI. Figures are schematic.
+Both are make targets and are not run by CI. Figures are schematic, from the circuit with the bias replicas as they are now (after "Tail and load headroom" below).
 
-`make hold` runs the hold bench (integ_a2 with the bias and six more QFG nodes on vqb, released at 2 us, 2 ms long) at fast_hot and slow_cold with the refresh off and on, and it was also run once at tt with the refresh on. The node's error against vqb:
+`make hold` runs the hold bench (integ_a2 with the bias and six more QFG nodes on vqb, released at 2 us, 2 ms long) at fast_hot and slow_cold with the refresh off and on. With the refresh on, the bench ties the nodes for 16 clocks every 64 us from the release, which is the sequencer's settled period, so the 2 ms hold 31 refreshes. The node's error against vqb:
 
 | corner | refresh | worst over 2 ms | at 2 ms |
 |---|---|---|---|
-| fast_hot | off | 76.3 mV | 76.3 mV |
-| fast_hot | on | 2.75 mV | 0.66 mV |
-| slow_cold | off | 6.99 mV | 6.99 mV |
-| slow_cold | on | 0.48 mV | 0.06 mV |
-| tt | on | 0.78 mV | 0.19 mV |
+| fast_hot | off | 67.5 mV | 67.5 mV |
+| fast_hot | on | 2.37 mV | 0.58 mV |
+| slow_cold | off | 5.87 mV | 5.87 mV |
+| slow_cold | on | 0.44 mV | 0.06 mV |
 
-Without the refresh the gate tunnelling moves a node by 0.038 mV/us at fast_hot, so it leaves the 10 mV bound about 0.26 ms after the release. With the refresh every node stays within 2.75 mV.
+Without the refresh the gate tunnelling moves a node by about 0.034 mV/us at fast_hot, so it leaves the 10 mV bound about 0.3 ms after the release. With the refresh the error before each refresh stays at the drift of one period, so it does not build up. An earlier run of the same target, before the bias replicas changed, gave 76.3 and 2.75 mV at fast_hot and 6.99 and 0.48 mV at slow_cold.
 
-`make refresh-periods` runs the whole filter with the sequencer for 200 us at fast_hot, which holds three refreshes (at 65.3, 129.3 and 193.3 us). 0.1 us before each refresh every node was 2.67 to 2.82 mV off vqb, and 1 us after its release 0.066 mV, so the error no longer builds up from one period to the next. The same deck at tt gave 0.46 to 0.64 mV before and 0.025 mV after, and at slow_cold 0.14 to 0.38 mV and 0.012 mV (run by `signoff sim records/essgmf_records.toml refresh_periods --corner CORNER`).
+`make refresh-periods` runs the whole filter with the sequencer for 200 us at fast_hot and measures the nodes just before and just after three refreshes. Before the refresh timing changed (one tie of 16 clocks every 1024 clocks from the release), the three refreshes fell at 65.3, 129.3 and 193.3 us. 0.1 us before each refresh every node was 2.67 to 2.82 mV off vqb, and 1 us after its release 0.066 mV, with the bias replicas as they were then. With the present sequencer the deck measures the first refreshes of the fast part (at 4.3, 5.8 and 7.3 us), where the nodes are 0.041 to 0.045 mV off before a refresh and under 0.001 mV after it. The settled 1024-clock period starts 1.51 ms after the release, and a whole-filter run that long has not been made. The integrator-level hold above covers the settled period.
 
 ## Power-down current from the vqb cascode
 
@@ -272,6 +271,6 @@ The wake bench stopped at slow MOS, fast passives and -40 C because its starting
 
 The cosimulation wrapper now passes qfg_rst out inverted, and benches/sequencer.sp inverts it back in its bridge, so that 0 in the operating point reads as the reset state. The operating point then converges by gmin stepping, with the present cells and also with the cells of the crossings run (commit 0fc78a3), which gave release at 1.44 us, ready at 3.32 us and 0.20 mV of common-mode error at slow_fastrc_cold (crossings configuration, wake bench, schematic). Every bench that includes the sequencer (wake, function, startup, startup_slow, supply, refresh_periods) starts from this state.
 
-## QFG nodes of the extracted integ_a2 cannot be probed
+## QFG nodes of the extracted integ_a2 without their names
 
-The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The extracted integ_a2 names them net_28_65_40_02 and net_45_3_42_05, since the sign-off's renaming leaves some symmetric nets with Magic's names (also the loads' xp and xn nets), so these benches give no value on the configuration that simulates the drawn cell. The same happens with the cells as they were before this work (refresh bench, tt). Their figures in the table of benches after the change were therefore run with --schematic. Labels on the QFG nets in the layout script would give the nets their names, and this is not done here.
+The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The first extraction of integ_a2 named them after Magic's coordinates (net_28_65_40_02 and net_45_3_42_05), because the sign-off's renaming left some symmetric nets with Magic's names, so these benches gave no value on the configuration that simulates the drawn cell. The layout script now puts a plain label (not a port) on each QFG net, and the benches probe the extracted nodes. The figures of those five benches in the table of benches after the change above were run with --schematic, before the labels.
