@@ -5,7 +5,7 @@ module essgmf_seq #(
   parameter int N_REF = 1024, // refresh period in clocks, once settled
   parameter int N_TIE = 16,   // refresh width in clocks
   parameter int N_FAST = 24,  // first refresh period after release
-  parameter int N_STEP = 16   // refreshes at each period before it doubles
+  parameter int N_STEP = 32   // refreshes at each period before it doubles
 ) (
   input  logic clk,
   input  logic en,
