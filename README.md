@@ -58,9 +58,9 @@ Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 | trim2..0 | in | static, 100 is nominal |
 | ready | out | 1 once the output is settled |
 | bias_ok | out | 1 once the tails carry about 80% of their current and the supply has stopped rising (slope under about 25 mV/us) |
-| vdd | supply | 1.14 to 1.32 V. With en tied to vdd, the power-on ramps simulated are linear ramps of 10 us to 1 ms and an RC rise with tau = 5 us. A ramp slower than about 25 mV/us can release the QFG gates and raise ready before it ends, and the frequent refreshes after each release then hold every QFG node within 10 mV of its bias, whatever the ramp's length. Until such a ramp ends, the output common mode can be up to 25 mV off vcm with ready high |
+| vdd | supply | 1.14 to 1.32 V. Power-on with en tied to vdd is supported for linear ramps of 10 us to 1 ms and an RC rise with tau = 5 us, with every QFG node within 10 mV of its bias from ready on. A ramp slower than about 25 mV/us raises ready before it ends, and until it ends the output common mode can be up to 24 mV off vcm (30 mV at slow_cold on a 1 ms ramp, listed in signoff/pending) |
 
-The clock must keep running while en is high. After each release the sequencer ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 16 refreshes, and from 1.51 ms after the release ties the nodes for 16 clocks in every 1024. Without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
+The clock must keep running while en is high. After each release the sequencer ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 32 refreshes, and from 3.02 ms after the release ties the nodes for 16 clocks in every 1024. Without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
 
 ## Use
 

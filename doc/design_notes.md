@@ -138,11 +138,11 @@ A ramp slower than about 25 mV/us is still released before it ends, and the node
 
 A 100 us linear ramp to the corner's supply (12 mV/us at tt) is slow enough for the ramp detector, so bias_ok rose part-way up. The release came at 0.71 V at tt, 0.87 V at slow_cold and 0.68 V at fast_hot. With the refresh every 1024 clocks the nodes were 111 mV off vqb at tt and 90 mV at slow_cold before the first refresh, and the output common mode was 39 and 27 mV off vcm with ready high (startup_slow bench with t_ramp = 100u, schematic, sequencer before this change).
 
-The earlier estimate of 0.02 to 0.07 of the remaining rise holds only near the top of the supply. vqb is far below its regulated value at 0.7 V and rises slowly, while the nodes follow the supply through C_2. In the tt trace of that run, a node moved against vqb by 0.54 of the supply change in the first microsecond after the release, by about 0.3 at 0.85 V, 0.05 at 1.0 V and 0.015 above 1.1 V. At slow_cold the first microsecond gave 0.63.
+The earlier estimate of 0.02 to 0.07 of the remaining rise holds only near the top of the supply. vqb is far below its regulated value at 0.7 V and rises slowly, while the nodes follow the supply through C_2. In a trace of the same case at tt (the deck with its waveforms written out, a trial not kept), a node moved against vqb by 0.54 of the supply change in the first microsecond after the release, by about 0.3 at 0.85 V, 0.05 at 1.0 V and 0.015 above 1.1 V. The first 0.9 us after the release at slow_cold gave 0.63 (trial with N_FAST = 32, below).
 
-We kept the detector and changed the refresh timing in the sequencer. After every release the refresh period starts at N_FAST = 24 clocks (1.5 us, with the nodes open for 0.5 us of it) and doubles after every N_STEP = 16 refreshes, through 48, 96, 192, 384 and 768 clocks, to N_REF = 1024. The fast part lasts 1.51 ms. Each period is then between an eighth and a sixteenth of the time since the release, so between two refreshes a node can drift only by the fraction above times that share of the rise since the release, whatever the ramp's length. At the start the node is open for 0.5 us only. By the fractions above, a 24 mV/us ramp released at 0.9 V at slow_cold would leave about 8 mV, which is an estimate and the steepest case that the detector lets through. The change costs the sequencer 7 flip-flops (22 in all, by a Yosys generic synthesis).
+We kept the detector and changed the refresh timing in the sequencer. After every release the refresh period starts at N_FAST = 24 clocks (1.5 us, with the nodes open for 0.5 us of it) and doubles after every N_STEP = 32 refreshes, through 48, 96, 192, 384 and 768 clocks, to N_REF = 1024. The fast part lasts 3.02 ms. Each period is then between a sixteenth and a thirty-second of the time since the release, so between two refreshes a node can drift only by the fraction above times that share of the rise since the release, whatever the ramp's length. At the start the node is open for 0.5 us only. By the fractions above, a 24 mV/us ramp released at 0.9 V at slow_cold would leave about 8 mV, which is an estimate and the steepest case that the detector lets through. The change costs the sequencer 8 flip-flops (23 in all, by a Yosys generic synthesis).
 
-The first two tries were too slow at the start. N_FAST = 64 with 8 refreshes a step left 17.9 mV at tt on the 100 us ramp, and N_FAST = 32 with 16 refreshes a step left 6.5 mV at tt and 7.6 mV at slow_cold (trial runs of the same deck, schematic). With N_FAST = 24 a 70 us ramp at tt, released at 0.84 V, gave 3.8 mV (trial run, schematic).
+The first tries were too slow, first at the start and then later in the ramp. N_FAST = 64 with 8 refreshes a step left 17.9 mV at tt on the 100 us ramp, and N_FAST = 32 with 16 refreshes a step left 6.5 mV at tt and 7.6 mV at slow_cold (trial runs of the same deck, schematic). With N_FAST = 24 a 70 us ramp at tt, released at 0.84 V, gave 3.8 mV (trial run, schematic). N_FAST = 24 with 16 refreshes a step passed the CI rows below, but `make ramps` then gave 10.48 mV on the 1 ms ramp at slow_cold, with the release at 0.61 V. The longer ramps release lower, where vqb trails the supply most, and the drift there came in the 96- to 384-clock periods. Doubling N_STEP halves those periods at a given time since the release.
 
 | startup_slow, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
 |---|---|---|---|
@@ -156,13 +156,28 @@ The first two tries were too slow at the start. N_FAST = 64 with 8 refreshes a s
 | 100 us ramp, slow_cold | 0.867 V | 4.26 mV | 5.4 mV |
 | 100 us ramp, fast_hot | 0.676 V | 3.62 mV | 23.7 mV |
 
-The 100 us ramp is a CI row at every corner (startup_slow_long_qfg and startup_slow_long_cm), and each of its runs takes about 5 minutes. The nodes' figures on the 50 us ramp and the RC rise went up from 0.06 to 0.6 mV, because every measurement window now holds refreshes, which leave the nodes about 0.5 mV off vqb while they are tied.
+These runs were made with N_STEP = 16 and repeated with N_STEP = 32, which gave the same figures. The 100 us ramp is a CI row at every corner (startup_slow_long_qfg and startup_slow_long_cm), and each of its runs takes about 5 minutes. The nodes' figures on the 50 us ramp and the RC rise went up from 0.06 to 0.6 mV, because every measurement window now holds refreshes, which leave the nodes about 0.5 mV off vqb while they are tied.
 
-The output common mode on the 100 us ramp at fast_hot is 23.7 mV off vcm against the 25 mV of the startup_slow_cm row. That error is set by the CMFB at 0.68 V of supply and not by the QFG nodes. ready rises with bias_ok, which on a slow ramp comes before the supply is up, and the sequencer cannot tell. A level condition on bias_ok would be the fix, and it belongs to the bias block.
+The output common mode on the 100 us ramp at fast_hot is 23.7 mV off vcm against the 25 mV of the startup_slow_cm row. That error is set by the CMFB at low supply and not by the QFG nodes, since the nodes are within 3.6 mV in the same run. ready rises with bias_ok, which on a slow ramp comes before the supply is up, and the sequencer cannot tell. A level condition on bias_ok would be the fix, and it belongs to the bias block.
 
-More frequent refreshes reach the output. The function bench (two tones, windowed from 11 to 21 us, which now holds the 24-clock refreshes) gave 34.23 uV of the 6 MHz tone and 62.99 dB of rejection at tt, against 33.75 uV and 63.11 dB with the 1024-clock refresh (function bench, schematic with integ_a2 extracted). The 24-clock train is at 667 kHz, and its ninth harmonic falls on 6 MHz. The rejection was 64.67 dB at slow_cold and 60.78 dB at fast_hot. The wake bench gave an amplitude error from ready of 0.005 dB at tt, 0.013 dB at slow_cold and 0.003 dB at fast_hot.
+`make ramps` runs the same deck on linear ramps of 300 us and 1 ms, each ending 20 us after the ramp. Each run takes about 17 minutes for 300 us and 35 to 47 minutes for 1 ms. The tt and fast_hot runs were made with N_STEP = 16, and only the slow_cold runs were repeated with N_STEP = 32.
 
-The datasheet no longer needs to limit the power-on ramp to the detector's speed, as the note on the slow or RC-shaped power-on asked. Note that `make refresh-periods` (see Long records) was recorded with a 1024-clock period from the release. Its 200 us run now holds the 24-, 48- and 96-clock refreshes, so its three measured refreshes are 1.5 us apart. A record of the settled period needs a run of about 1.7 ms and has not been made.
+| make ramps, schematic with integ_a2 extracted | N_STEP | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|---|
+| 300 us ramp, tt | 16 | 0.605 V | 5.91 mV | 9.1 mV |
+| 300 us ramp, slow_cold | 16 | 0.703 V | 7.31 mV | 6.1 mV |
+| 300 us ramp, slow_cold | 32 | 0.703 V | 4.81 mV | 5.6 mV |
+| 300 us ramp, fast_hot | 16 | 0.665 V | 3.78 mV | 23.3 mV |
+| 1 ms ramp, tt | 16 | 0.601 V | 6.19 mV | 8.9 mV |
+| 1 ms ramp, slow_cold | 16 | 0.606 V | **10.48 mV** | **30.1 mV** |
+| 1 ms ramp, slow_cold | 32 | 0.606 V | 8.00 mV | **30.1 mV** |
+| 1 ms ramp, fast_hot | 16 | 0.662 V | 3.18 mV | 23.0 mV |
+
+The nodes stay within 10 mV on every ramp with N_STEP = 32, but the 1 ms ramp at slow_cold keeps only 2 mV of margin. The output common mode on that ramp is 30.1 mV off vcm with ready high, against the 25 mV of the startup_slow_cm row, and N_STEP does not change it. This miss is listed in signoff/pending.
+
+More frequent refreshes reach the output. The function bench (two tones, windowed from 11 to 21 us, which now holds the 24-clock refreshes) gave 34.23 uV of the 6 MHz tone and 62.99 dB of rejection at tt, against 33.75 uV and 63.11 dB with the 1024-clock refresh (function bench, schematic with integ_a2 extracted). The 24-clock train is at 667 kHz, and its ninth harmonic falls on 6 MHz. The rejection was 64.67 dB at slow_cold and 60.78 dB at fast_hot. The wake bench gave an amplitude error from ready of 0.005 dB at tt, 0.013 dB at slow_cold and 0.003 dB at fast_hot. Both benches end within 20 us of the release, before N_STEP has any effect. The supply bench, rerun with N_STEP = 32, kept bias_ok and ready high and every node within 5.38 mV at tt, 6.64 mV at slow_cold and 4.48 mV at fast_hot.
+
+The datasheet no longer needs to limit the power-on ramp to the detector's speed, as the note on the slow or RC-shaped power-on asked. Note that `make refresh-periods` (see Long records) was recorded with a 1024-clock period from the release. Its 200 us run now holds the 24-, 48- and 96-clock refreshes, so its three measured refreshes are 1.5 us apart. A record of the settled period needs a run of about 3.2 ms and has not been made.
 
 ## A refresh restored half of a node's error
 
