@@ -77,9 +77,10 @@ module essgmf_seq #(
   assign rst_sync_n = sync[1];
 
   // COUNTER AND OUTPUTS
-  // The refresh period starts at N_FAST and doubles after every N_STEP
-  // refreshes until it would pass N_REF, and is N_REF from then on, so that a supply still rising after the
-  // release moves the QFG nodes for a short time only before the next refresh.
+  // The refresh period starts at N_FAST after the release and doubles after
+  // every N_STEP refreshes until the next step would pass N_REF, then stays at
+  // N_REF. A supply still rising after the release then moves the QFG nodes
+  // for only a short time before the next refresh.
   always_comb begin
     count_last = (level == LEVEL_LAST) ? WIDTH'(N_REF - 1) : WIDTH'((N_FAST << level) - 1);
     wrap       = (count == count_last);
