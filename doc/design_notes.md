@@ -175,9 +175,19 @@ The output common mode on the 100 us ramp at fast_hot is 23.7 mV off vcm against
 
 The nodes stay within 10 mV on every ramp with N_STEP = 32, but the 1 ms ramp at slow_cold keeps only 2 mV of margin. The output common mode on that ramp is 30.1 mV off vcm with ready high, against the 25 mV of the startup_slow_cm row, and N_STEP does not change it. This miss is listed in signoff/pending.
 
+The tables above were made with the bias replicas before the change in "Tail and load headroom" below, which moved the output common mode on slow ramps at fast_hot. On the present circuit the whole CI run (e44c40c, schematic with integ_a2 extracted) gives on the 100 us ramp nodes within 3.2 to 4.0 mV of vqb at every corner, and an output common mode 24.1 mV off vcm at tt, 5.6 mV at slow_cold and 74.1 mV at fast_hot. `make ramps`, rerun on the present circuit with N_STEP = 32:
+
+| make ramps, present circuit, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 300 us ramp, tt | 0.605 V | 3.81 mV | **33.0 mV** |
+| 300 us ramp, slow_cold | 0.703 V | 4.49 mV | 5.5 mV |
+| 300 us ramp, fast_hot | 0.665 V | 2.00 mV | **74.3 mV** |
+
+The nodes meet their 10 mV on every ramp run. The output common mode misses the 25 mV of startup_slow_cm at tt and fast_hot on the slow ramps, because ready still follows bias_ok, which rises at 0.6 to 0.7 V of supply on these ramps, where the CMFB cannot hold the outputs. The present replicas give the CMFB less room at low supply and high temperature than the ones before. Both misses (startup_slow_long_cm, a CI row, and slow_ramp_cm, the make ramps record) are listed in signoff/pending. The 1 ms runs of this rerun did not finish within the session that started them; they are rerun below when they end.
+
 More frequent refreshes reach the output. The function bench (two tones, windowed from 11 to 21 us, which now holds the 24-clock refreshes) gave 34.23 uV of the 6 MHz tone and 62.99 dB of rejection at tt, against 33.75 uV and 63.11 dB with the 1024-clock refresh (function bench, schematic with integ_a2 extracted). The 24-clock train is at 667 kHz, and its ninth harmonic falls on 6 MHz. The rejection was 64.67 dB at slow_cold and 60.78 dB at fast_hot. The wake bench gave an amplitude error from ready of 0.005 dB at tt, 0.013 dB at slow_cold and 0.003 dB at fast_hot. Both benches end within 20 us of the release, before N_STEP has any effect. The supply bench, rerun with N_STEP = 32, kept bias_ok and ready high and every node within 5.38 mV at tt, 6.64 mV at slow_cold and 4.48 mV at fast_hot.
 
-The datasheet no longer needs to limit the power-on ramp to the detector's speed, as the note on the slow or RC-shaped power-on asked. Note that `make refresh-periods` (see Long records) was recorded with a 1024-clock period from the release. Its 200 us run now holds the 24-, 48- and 96-clock refreshes, so its three measured refreshes are 1.5 us apart. A record of the settled period needs a run of about 3.2 ms and has not been made.
+For the QFG nodes the datasheet no longer needs to limit the power-on ramp to the detector's speed, as the note on the slow or RC-shaped power-on asked; for the output common mode it still does, until ready waits for the supply. `make refresh-periods` (see Long records) measures the ladder's first refreshes; the settled period is covered at the integrator level by `make hold`.
 
 ## A refresh restored half of a node's error
 
