@@ -5,7 +5,7 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps curves
 
 all: rtl
 
@@ -42,6 +42,16 @@ ramps: rtl layout
 	  $(SIGNOFF) sim $(RECORDS) startup_ramps --corner $$corner --at shape=0 --at t_ramp=300u,1m \
 	    --at t_tail=20u --out build/ramps-$$corner || status=1; \
 	done; exit $$status
+
+# the datasheet's curves (doc/plots), drawn from the benches at their corners
+curves: rtl layout
+	@status=0; for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) ac --corner $$corner --out build/curves/ac-$$corner || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/curves/wake-$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/curves/noise-tt || status=1; \
+	exit $$status
+	$(PYTHON) doc/plots/plot_curves.py build/curves doc/plots
 
 test:
 	$(PYTHON) tests/run.py

@@ -39,5 +39,8 @@ let g3=gain-dc_gain_db+3
 meas ac f3db when g3=0 fall=1
 let f3db_mhz=f3db/1e6
 print f3db_mhz
+
+* RESPONSE FOR THE DATASHEET
+wrdata ac_response.txt gain
 .endc
 .end

@@ -48,6 +48,8 @@ noise v(outp,outn) vsp dec 50 1k 2meg
 setplot noise2
 let vn_uvrms=onoise_total*1e6
 print vn_uvrms
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 
 * SPOT NOISE
 noise v(outp,outn) vsp lin 1 100k 100k

@@ -48,6 +48,7 @@ print t_release_us t_ready_us
 * from 5 us and 2 us after enable, and from ready
 let wake_vd=v(outp)-v(outn)
 let wake_vc=(v(outp)+v(outn))/2
+wrdata wake_wave.txt wake_vd wake_vc v(qfg_rst) v(ready)
 let wake_starts=vector(3)
 let wake_starts[0]=6u
 let wake_starts[1]=3u

@@ -6,6 +6,7 @@ packages=()
 for tool in make patch rsync; do
   command -v "$tool" >/dev/null || packages+=("$tool")
 done
+/usr/bin/python3 -c "import matplotlib" 2>/dev/null || packages+=(python3-matplotlib)
 if ((${#packages[@]})); then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${packages[@]}"
