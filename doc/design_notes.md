@@ -212,7 +212,7 @@ Both are make targets and are not run by CI. Figures are schematic, from the cir
 
 Without the refresh the gate tunnelling moves a node by about 0.034 mV/us at fast_hot, so it leaves the 10 mV bound about 0.3 ms after the release. With the refresh the error before each refresh stays at the drift of one period, so it does not build up. An earlier run of the same target, before the bias replicas changed, gave 76.3 and 2.75 mV at fast_hot and 6.99 and 0.48 mV at slow_cold.
 
-`make refresh-periods` runs the whole filter with the sequencer for 200 us at fast_hot and measures the nodes just before and just after three refreshes. Before the refresh timing changed (one tie of 16 clocks every 1024 clocks from the release), the three refreshes fell at 65.3, 129.3 and 193.3 us. 0.1 us before each refresh every node was 2.67 to 2.82 mV off vqb, and 1 us after its release 0.066 mV, with the bias replicas as they were then. With the present sequencer the deck measures the first refreshes of the fast part (at 4.3, 5.8 and 7.3 us), where the nodes are 0.041 to 0.045 mV off before a refresh and under 0.001 mV after it. The settled 1024-clock period starts 1.51 ms after the release, and a whole-filter run that long has not been made. The integrator-level hold above covers the settled period.
+`make refresh-periods` runs the whole filter with the sequencer for 200 us at fast_hot and measures the nodes just before and just after three refreshes. Before the refresh timing changed (one tie of 16 clocks every 1024 clocks from the release), the three refreshes fell at 65.3, 129.3 and 193.3 us. 0.1 us before each refresh every node was 2.67 to 2.82 mV off vqb, and 1 us after its release 0.066 mV, with the bias replicas as they were then. With the present sequencer the deck measures the first refreshes of the fast part (at 4.3, 5.8 and 7.3 us), where the nodes are 0.041 to 0.045 mV off before a refresh and under 0.001 mV after it. The settled 1024-clock period starts 3.02 ms after the release, and a whole-filter run that long has not been made. The integrator-level hold above covers the settled period.
 
 ## Power-down current from the vqb cascode
 
