@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module essgmf_model #(
-  parameter real STEP_NS = 0.5  // fixed integration step
+  parameter real STEP_NS = 1.0  // fixed integration step
 ) (
   input  real  vdd,
   input  real  iref,
@@ -23,26 +23,27 @@ module essgmf_model #(
   // PARAMETERS
   // Defaults are the tt figures of the block benches. A file of `name value` lines
   // (+params=FILE, or essgmf_model.params when no plusarg is given) replaces them at time 0.
-  real gm         = 15.7e-6;  // S, per cell, current into each output per differential volt
-  real go         = 0.126e-6; // S, per cell, differential output current per differential volt
-  real a3         = 0.0;      // 1/V^2, third-order term of one cell
-  real gm_trim    = 0.0;      // relative change of gm per trim code
+  real gm         = 15.62e-6; // S, per cell, current into each output per differential volt
+  real go         = 0.1255e-6; // S, per cell, differential output current per differential volt
+  real a3         = 0.63;     // 1/V^2, third-order term of one cell
+  real gm_trim    = 0.0164;   // relative change of gm per trim code
   real trim_meas  = 4.0;      // trim code at which gm was measured
-  real c_a1       = 4.90e-12; // F, differential node capacitance of each integrator
-  real c_a2       = 1.45e-12;
-  real c_b1       = 2.00e-12;
-  real c_b2       = 3.50e-12;
-  real v_cm       = 0.53;     // V, vcm and the output common mode when biased
-  real tau_bias   = 0.26e-6;  // s, first-order bias start-up
-  real ok_frac    = 0.9;      // bias fraction at which bias_ok rises
-  real tau_cm     = 0.3e-6;   // s, common-mode loops
-  real step_rel   = 0.5e-3;   // V, output common-mode step at release
-  real drift      = 0.0;      // V/s, QFG node drift while released
+  real c_a1       = 4.63e-12; // F, differential node capacitance of each integrator
+  real c_a2       = 1.44e-12;
+  real c_b1       = 1.92e-12;
+  real c_b2       = 3.29e-12;
+  real v_cm       = 0.66;     // V, vcm pin when biased
+  real v_out      = 0.668;    // V, output common mode when biased
+  real tau_bias   = 0.111e-6; // s, first-order bias start-up
+  real ok_frac    = 0.8;      // bias fraction at which bias_ok rises
+  real tau_cm     = 0.149e-6; // s, common-mode loops
+  real step_rel   = -9e-6;    // V, output common-mode step at release
+  real drift      = 12.4;     // V/s, QFG node drift while released
   real vdd_min    = 1.0;      // V, bias_ok falls below it
   real iref_nom   = 10e-6;    // A
-  real i_on       = 175e-6;   // A, supply current when biased, iref included
-  real i_pd       = 0.02e-6;  // A, power-down current
-  real v_out_pd   = 0.0;      // V, outputs in power-down
+  real i_on       = 175.7e-6; // A, supply current when biased, iref included
+  real i_pd       = 0.013e-6; // A, power-down current
+  real v_out_pd   = 0.003;    // V, outputs in power-down
   real v_cm_pd    = 0.0;      // V, vcm pin in power-down
 
   // STATE
@@ -70,6 +71,7 @@ module essgmf_model #(
     else if (key == "c_b1") c_b1 = x;
     else if (key == "c_b2") c_b2 = x;
     else if (key == "v_cm") v_cm = x;
+    else if (key == "v_out") v_out = x;
     else if (key == "tau_bias") tau_bias = x;
     else if (key == "ok_frac") ok_frac = x;
     else if (key == "tau_cm") tau_cm = x;
@@ -88,11 +90,19 @@ module essgmf_model #(
   endtask
 
   initial begin
-    if (!$value$plusargs("params=%s", file_name)) file_name = "essgmf_model.params";
-    fd = $fopen(file_name, "r");
-    if (fd == 0) begin
-      $display("essgmf_model: no parameter file %s, tt defaults used", file_name);
+    // a named file must exist, and only the default name may be absent
+    if ($value$plusargs("params=%s", file_name)) begin
+      fd = $fopen(file_name, "r");
+      if (fd == 0) begin
+        $display("essgmf_model: cannot read %s", file_name);
+        $fatal(1);
+      end
     end else begin
+      file_name = "essgmf_model.params";
+      fd = $fopen(file_name, "r");
+      if (fd == 0) $display("essgmf_model: no %s, tt defaults used", file_name);
+    end
+    if (fd != 0) begin
       while (!$feof(fd)) begin
         count = $fscanf(fd, "%s %f\n", name, value);
         if (count == 2) set_parameter(name, value);
@@ -150,13 +160,14 @@ module essgmf_model #(
   real p_a1, p_a2, p_b1, p_b2;
 
   initial begin
+    // the parameter file is read in the first delta of time 0
+    #0;
     bias = 0.0;
     v_a1 = 0.0; v_a2 = 0.0; v_b1 = 0.0; v_b2 = 0.0;
-    cm = 0.0;
+    cm = v_out_pd;
     qfg_error = 0.0;
     bias_ok = 1'b0;
     dt = STEP_NS * 1e-9;
-    #0;
 
     forever begin
       // bias start-up
@@ -190,17 +201,17 @@ module essgmf_model #(
 
       // common mode and QFG node
       if (powered) begin
-        cm = cm + (bias * v_cm - cm) * dt / tau_cm;
+        cm = cm + (v_out_pd + bias * (v_out - v_out_pd) - cm) * dt / tau_cm;
         qfg_error = (qfg_rst === 1'b1) ? 0.0 : qfg_error + drift * dt;
       end else begin
         v_a1 = 0.0; v_a2 = 0.0; v_b1 = 0.0; v_b2 = 0.0;
-        cm = 0.0;
+        cm = v_out_pd;
         qfg_error = 0.0;
       end
 
       // pins
       if (powered) begin
-        vcm  = bias * v_cm;
+        vcm  = v_cm_pd + bias * (v_cm - v_cm_pd);
         outp = cm + 0.5 * v_b2;
         outn = cm - 0.5 * v_b2;
         i_vdd = i_pd + (i_on - i_pd) * bias;
