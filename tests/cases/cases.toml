@@ -135,3 +135,116 @@ script = "area_case.py"
 args = ["no_bias"]
 fails = true
 figures = ["total_um2"]
+
+# Model bench figures (benches/measure/model_fit.py) from data that model_fit_case.py
+# makes: a cubic cell current, first-order start-ups, a Butterworth response, HD3 rising
+# 40 dB a decade, and the model testbench on an ideal Butterworth model of 1 MHz.
+[[case]]
+script = "model_fit_case.py"
+args = ["fit_known"]
+expect = { fit_gm_us = [15.0, 0.01], fit_a3 = [0.6, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["fit_inverted"]
+expect = { inv_gm_us = [-12.0, 0.01], inv_a3 = [-0.4, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["fit_few"]
+fails = true
+figures = ["few_a3"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["bias_known"]
+expect = { bias_tau_us = [0.124267, 0.0001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["bias_fraction"]
+fails = true
+figures = ["bad_tau_us"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["cm_known"]
+expect = { cm_tau_us = [0.15, 0.0005] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["step_order"]
+expect = { step_low_first_mv = [-9.0, 0.001], step_high_first_mv = [9.0, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["f3db_known"]
+expect = { f3db_mhz = [0.99941, 0.001], f3db_reversed_mhz = [0.99941, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["f3db_flat"]
+fails = true
+figures = ["flat_mhz"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["error_order"]
+expect = { err_high_pct = [10.0, 0.001], err_low_pct = [9.0909, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["swing_known"]
+expect = { swing_v = [0.4217, 0.0005], swing_reversed_v = [0.4217, 0.0005] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["swing_never"]
+fails = true
+figures = ["never_v"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["figures_missing"]
+fails = true
+figures = ["missing_gm"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["figures_garbled"]
+fails = true
+figures = ["garbled_gm"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["columns_garbled"]
+fails = true
+figures = ["columns_rows"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["tb_ideal"]
+expect = { tb_dc_gain = [1.0, 0.001], tb_gain_1m5 = [0.19377, 0.0005], tb_f3db_mhz = [0.99941, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["tb_hd3_linear"]
+expect = { tb_fund_gain = [1.0, 0.001], tb_hd3_below_120 = [1, 0] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["tb_garbled"]
+fails = true
+figures = ["tb_garbled_gain"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["tb_unknown"]
+fails = true
+figures = ["tb_unknown_gain"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["tb_missing"]
+fails = true
+figures = ["tb_missing_gain"]
