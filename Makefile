@@ -5,7 +5,7 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps model-hd3 trim-sweep model-dr
 
 all: rtl
 
@@ -45,6 +45,30 @@ ramps: rtl layout
 
 test:
 	$(PYTHON) tests/run.py
+
+# REAL-NUMBER MODEL RECORDS
+# outside CI, figures recorded in doc/model.md
+MODEL_CORNERS := tt slow_cold fast_hot
+
+# HD3 at 200 kHz against amplitude, up to -35 dBc
+model-hd3: rtl layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/model-hd3/$$corner || status=1; \
+	done; exit $$status
+
+# model and transistor -3 dB frequency and dc gain at every trim code, each from block
+# benches at that code
+trim-sweep: rtl layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at trim=0,1,2,3,4,5,6,7 \
+	    --out build/trim-sweep/$$corner || status=1; \
+	done; exit $$status
+
+# swing for -35 dBc HD3 (model) against the integrated output noise (noise bench deck)
+model-dr: rtl layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(RECORDS) model_dr --corner $$corner --out build/model-dr/$$corner || status=1; \
+	done; exit $$status
 
 # CROSSINGS
 # each block's shortest bench once at every crossing of crossings/crossings.toml,

@@ -154,3 +154,11 @@ def swing_at(points, limit_db):
             fraction = (limit_db - h0) / (h1 - h0)
             return math.exp(math.log(a0) + fraction * (math.log(a1) - math.log(a0)))
     raise MeasureError("hd3 never reaches the limit")
+
+
+# DYNAMIC RANGE
+# largest sine (peak-to-peak) against the integrated rms noise
+def dynamic_range_db(swing_pp, noise_rms):
+    if swing_pp <= 0 or noise_rms <= 0:
+        raise MeasureError("swing and noise must be positive")
+    return 20 * math.log10(swing_pp / (2 * math.sqrt(2)) / noise_rms)

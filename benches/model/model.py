@@ -72,12 +72,12 @@ def run_deck(name, text, workdir, names):
     return model_fit.figures(log, names)
 
 
-# TRANSISTOR RESPONSE
-# the whole filter's ac bench, with its own includes replaced by the ones above
-def ac_body(workdir):
-    text = (ROOT / "benches" / "ac.sp").read_text()
+# WHOLE-FILTER DECKS
+# a bench of the whole filter, with its own includes replaced by the ones above
+def bench_body(workdir, name):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
     kept = [line for line in text.splitlines() if not re.match(r"^\s*\.include\b", line, re.IGNORECASE)]
-    body = workdir / "ac_body.sp"
+    body = workdir / f"{name}_body.sp"
     body.write_text("\n".join(kept) + "\n")
     return body
 
@@ -116,6 +116,25 @@ def model_f3db(workdir, params_path, trim, guess):
     fine = [first * (0.985 + 0.005 * k) for k in range(7)]
     points += [tuple(row) for row in run_model(workdir, params_path, "ac", fine, trim)]
     return model_fit.f3db(points, dc), dc
+
+
+# HD3 at 200 kHz against the differential input amplitude; returns the input and output
+# peak-to-peak swings at which it reaches the limit
+def model_hd3(workdir, params_path, trim):
+    amplitudes = [0.05 * 1.1 ** k for k in range(25)]
+    rows = run_model(workdir, params_path, "hd3", amplitudes, trim)
+    points = []
+    gains = {}
+    for amplitude, first, third in rows:
+        if first <= 0 or third <= 0:
+            raise BenchError("no tone at the output")
+        hd3 = 20 * math.log10(third / first)
+        points.append((amplitude, hd3))
+        gains[amplitude] = first / amplitude
+        print(f"hd3_{2000 * amplitude:.0f}mvpp_dbc = {hd3:.4g}")
+    swing = model_fit.swing_at(points, LIMIT_HD3_DBC)
+    below = max(amplitude for amplitude in gains if amplitude <= swing)
+    return 2 * swing, 2 * swing * gains[below]
 
 
 # PARAMETERS
@@ -186,7 +205,7 @@ def main():
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
     header = environment("SIGNOFF_HEADER")
-    trim = int(os.environ.get("SIGNOFF_TRIM", "4"))
+    trim = int(float(os.environ.get("SIGNOFF_TRIM", "4")))
     mode = sys.argv[1] if len(sys.argv) > 1 else "f3db"
 
     params, gm_phase = parameters(workdir, netlist, header, trim)
@@ -198,7 +217,7 @@ def main():
 
     if mode == "f3db":
         names = ["f3db_mhz", "dc_gain_db"]
-        ac = run_deck("ac", compose(ac_body(workdir), netlist, header, {"trim": trim}), workdir, names)
+        ac = run_deck("ac", compose(bench_body(workdir, "ac"), netlist, header, {"trim": trim}), workdir, names)
         f_model, dc_model = model_f3db(workdir, params_path, trim, ac["f3db_mhz"] * 1e6)
         print(f"model_f3db_mhz = {f_model / 1e6:.6g}")
         print(f"transistor_f3db_mhz = {ac['f3db_mhz']:.6g}")
@@ -206,22 +225,14 @@ def main():
         print(f"transistor_dc_gain_db = {ac['dc_gain_db']:.4g}")
         print(f"f3db_err_pct = {model_fit.error_pct(f_model, ac['f3db_mhz'] * 1e6):.4g}")
 
-    elif mode == "trim":
-        f_model, dc_model = model_f3db(workdir, params_path, trim, 1e6)
-        print(f"model_f3db_mhz = {f_model / 1e6:.6g}")
-        print(f"model_dc_gain_db = {20 * math.log10(dc_model):.4g}")
-
-    elif mode == "hd3":
-        amplitudes = [0.05 * 1.1 ** k for k in range(30)]
-        rows = run_model(workdir, params_path, "hd3", amplitudes, trim)
-        points = []
-        for amplitude, first, third in rows:
-            if first <= 0 or third <= 0:
-                raise BenchError("no tone at the output")
-            hd3 = 20 * math.log10(third / first)
-            points.append((amplitude, hd3))
-            print(f"hd3_{1000 * amplitude:.0f}mv_dbc = {hd3:.4g}")
-        print(f"swing_35dbc_mvpp = {2000 * model_fit.swing_at(points, LIMIT_HD3_DBC):.4g}")
+    elif mode in ("hd3", "dr"):
+        swing, out_swing = model_hd3(workdir, params_path, trim)
+        print(f"swing_35dbc_mvpp = {1000 * swing:.4g}")
+        print(f"out_swing_35dbc_mvpp = {1000 * out_swing:.4g}")
+        if mode == "dr":
+            noise = run_deck("noise", compose(bench_body(workdir, "noise"), netlist, header, {"trim": trim}), workdir, ["vn_uvrms"])
+            print(f"noise_uvrms = {noise['vn_uvrms']:.4g}")
+            print(f"dr_db = {model_fit.dynamic_range_db(out_swing, noise['vn_uvrms'] * 1e-6):.4g}")
 
     else:
         raise BenchError(f"unknown mode {mode}")

@@ -203,6 +203,18 @@ args = ["swing_never"]
 fails = true
 figures = ["never_v"]
 
+# 0.2828 Vpp is 100 mV rms, 80 dB above 10 uV
+[[case]]
+script = "model_fit_case.py"
+args = ["dr_known"]
+expect = { dr_db = [80.0, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["dr_no_noise"]
+fails = true
+figures = ["dr_zero_db"]
+
 [[case]]
 script = "model_fit_case.py"
 args = ["figures_missing"]

@@ -104,6 +104,14 @@ def swing_never():
     show("never_v", model_fit.swing_at(points, -35))
 
 
+def dr_known():
+    show("dr_db", model_fit.dynamic_range_db(0.2828427, 10e-6))
+
+
+def dr_no_noise():
+    show("dr_zero_db", model_fit.dynamic_range_db(0.5, 0.0))
+
+
 def figures_missing():
     found = model_fit.figures("gm_s = 1.5e-05\n", ["gm_s", "go_s"])
     show("missing_gm", found["gm_s"])
