@@ -39,7 +39,7 @@ module essgmf_model #(
   real tau_cm     = 0.149e-6; // s, common-mode loops
   real step_rel   = -9e-6;    // V, output common-mode step at release
   real drift      = 12.4;     // V/s, QFG node drift while released
-  real vdd_min    = 1.0;      // V, bias_ok falls below it
+  real vdd_min    = 0.49;     // V, bias_ok falls below it
   real iref_nom   = 10e-6;    // A
   real i_on       = 175.7e-6; // A, supply current when biased, iref included
   real i_pd       = 0.013e-6; // A, power-down current
@@ -48,6 +48,7 @@ module essgmf_model #(
 
   // STATE
   real bias;       // bias current as a fraction of its final value
+  logic bias_up;   // bias at or above ok_frac
   real v_a1, v_a2; // differential node voltages, biquad A
   real v_b1, v_b2; // differential node voltages, biquad B
   real cm;         // output common mode
@@ -149,6 +150,9 @@ module essgmf_model #(
   assign powered   = (en === 1'b1);
   assign trim_code = 4.0 * (trim2 === 1'b1) + 2.0 * (trim1 === 1'b1) + 1.0 * (trim0 === 1'b1);
 
+  // bias_ok falls in the same time step as en, vdd or iref
+  assign bias_ok = powered && supply_ok && ref_ok && bias_up;
+
   // RELEASE STEP
   // the QFG gates take a small charge as the switches open, which the CMFB removes
   always @(negedge qfg_rst) if (powered) cm = cm + step_rel;
@@ -166,7 +170,7 @@ module essgmf_model #(
     v_a1 = 0.0; v_a2 = 0.0; v_b1 = 0.0; v_b2 = 0.0;
     cm = v_out_pd;
     qfg_error = 0.0;
-    bias_ok = 1'b0;
+    bias_up = 1'b0;
     dt = STEP_NS * 1e-9;
 
     forever begin
@@ -176,7 +180,7 @@ module essgmf_model #(
         target = (supply_ok && ref_ok) ? 1.0 : 0.0;
         bias = bias + (target - bias) * dt / tau_bias;
       end
-      bias_ok = powered && supply_ok && ref_ok && (bias >= ok_frac);
+      bias_up = (bias >= ok_frac);
 
       // filter, second-order Runge-Kutta (Heun)
       gm_eff = powered ? gm * bias * (1.0 + gm_trim * (trim_code - trim_meas)) : 0.0;

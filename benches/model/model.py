@@ -121,7 +121,7 @@ def model_f3db(workdir, params_path, trim, guess):
 # HD3 at 200 kHz against the differential input amplitude; returns the input and output
 # peak-to-peak swings at which it reaches the limit
 def model_hd3(workdir, params_path, trim):
-    amplitudes = [0.05 * 1.1 ** k for k in range(25)]
+    amplitudes = sorted({0.1, *(0.05 * 1.1 ** k for k in range(25))})
     rows = run_model(workdir, params_path, "hd3", amplitudes, trim)
     points = []
     gains = {}
@@ -160,7 +160,7 @@ def parameters(workdir, netlist, header, trim):
             raise BenchError(f"{name} is not positive")
 
     wake_names = ["i_pd", "v_out_pd", "v_cm_pd", "i_on", "v_cm", "v_out", "t_ok", "t_cm90",
-                  "step_hi", "step_lo"]
+                  "step_hi", "step_lo", "vdd_min"]
     wake = run_deck("wake", compose(ROOT / "benches" / "model" / "wake.sp", netlist, header, {"trim": trim}),
                     workdir, wake_names)
     tau_bias = model_fit.bias_tau(wake["t_ok"], OK_FRAC)
@@ -182,6 +182,7 @@ def parameters(workdir, netlist, header, trim):
         "tau_cm": model_fit.cm_tau(tau_bias, wake["t_cm90"]),
         "step_rel": model_fit.release_step(wake["step_hi"], wake["step_lo"]),
         "drift": cell["drift_v_s"],
+        "vdd_min": wake["vdd_min"],
         "i_on": wake["i_on"],
         "i_pd": wake["i_pd"],
         "v_out_pd": wake["v_out_pd"],
@@ -191,13 +192,25 @@ def parameters(workdir, netlist, header, trim):
 
 # PRINTED PARAMETERS
 SHOWN = [
-    ("gm", "model_gm_us", 1e6), ("go", "model_go_us", 1e6), ("a3", "model_a3_per_v2", 1),
-    ("gm_trim", "model_gm_trim_pct", 100), ("c_a1", "model_c_a1_pf", 1e12), ("c_a2", "model_c_a2_pf", 1e12),
-    ("c_b1", "model_c_b1_pf", 1e12), ("c_b2", "model_c_b2_pf", 1e12), ("v_cm", "model_vcm_v", 1),
-    ("v_out", "model_vout_v", 1), ("tau_bias", "model_tau_bias_us", 1e6),
-    ("tau_cm", "model_tau_cm_us", 1e6), ("step_rel", "model_step_rel_mv", 1e3),
-    ("drift", "model_drift_mv_us", 1e-3), ("i_on", "model_i_on_ua", 1e6), ("i_pd", "model_i_pd_ua", 1e6),
-    ("v_out_pd", "model_vout_pd_v", 1), ("v_cm_pd", "model_vcm_pd_v", 1),
+    ("gm", "model_gm_us", 1e6),
+    ("go", "model_go_us", 1e6),
+    ("a3", "model_a3_per_v2", 1),
+    ("gm_trim", "model_gm_trim_pct", 100),
+    ("c_a1", "model_c_a1_pf", 1e12),
+    ("c_a2", "model_c_a2_pf", 1e12),
+    ("c_b1", "model_c_b1_pf", 1e12),
+    ("c_b2", "model_c_b2_pf", 1e12),
+    ("v_cm", "model_vcm_v", 1),
+    ("v_out", "model_vout_v", 1),
+    ("tau_bias", "model_tau_bias_us", 1e6),
+    ("tau_cm", "model_tau_cm_us", 1e6),
+    ("step_rel", "model_step_rel_mv", 1e3),
+    ("drift", "model_drift_mv_us", 1e-3),
+    ("vdd_min", "model_vdd_min_v", 1),
+    ("i_on", "model_i_on_ua", 1e6),
+    ("i_pd", "model_i_pd_ua", 1e6),
+    ("v_out_pd", "model_vout_pd_v", 1),
+    ("v_cm_pd", "model_vcm_pd_v", 1),
 ]
 
 

@@ -2,8 +2,9 @@ essgmf model parameters: power-down, bias start-up and release
 .param trim=4
 
 * SUPPLY AND CONTROLS
-* the reference fixture has its own supply, and iref is counted at its pin
-vdd vdd 0 {vdd}
+* The reference fixture has its own supply, and iref is counted at its pin. The supply
+* falls to 0.2 V over 20 us after the release, slowly enough that bias_ok follows it.
+vdd vdd 0 pwl(0 {vdd} 9u {vdd} 29u 0.2)
 vss vss 0 0
 vfix vddfix 0 {vdd}
 ven enp 0 pulse(0 {vdd} 4u 1n 1n 1 2)
@@ -32,7 +33,7 @@ rvcm vcm vss 1meg
 
 .control
 save v(vdd) v(outp) v(outn) v(vcm) v(bias_ok) i(vdd) i(viref)
-tran 5n 9u
+tran 5n 29u
 let isup=-i(vdd)+i(viref)
 let vout_cm=(v(outp)+v(outn))/2
 
@@ -62,6 +63,11 @@ let t_cm90=t_cm90_abs-4u
 let cm_after=vout_cm-v_out
 meas tran step_hi max cm_after from=8u to=9u
 meas tran step_lo min cm_after from=8u to=9u
-print i_pd v_out_pd v_cm_pd i_on v_cm v_out t_ok t_cm90 step_hi step_lo
+
+* LOW SUPPLY
+let ok_margin=v(bias_ok)-v(vdd)/2
+meas tran t_low when ok_margin=0 fall=1 from=9u
+meas tran vdd_min find v(vdd) at=t_low
+print i_pd v_out_pd v_cm_pd i_on v_cm v_out t_ok t_cm90 step_hi step_lo vdd_min
 .endc
 .end
