@@ -60,7 +60,7 @@ model-hd3: rtl layout
 # benches at that code
 trim-sweep: rtl layout
 	@status=0; for corner in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at trim=0,1,2,3,4,5,6,7 \
+	  $(SIGNOFF) sim -j 1 $(CONFIG) model --corner $$corner --at trim=0,1,2,3,4,5,6,7 \
 	    --out build/trim-sweep/$$corner || status=1; \
 	done; exit $$status
 

@@ -83,7 +83,7 @@ def bench_body(workdir, name):
 
 
 # MODEL
-def run_model(workdir, params_path, mode, values, trim, extra=()):
+def run_model(workdir, params_path, mode, values, trim):
     source = [str(ROOT / "model" / "essgmf_model_tb.sv"), str(ROOT / "model" / "essgmf_model.sv")]
     vvp = workdir / "essgmf_model_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *source], capture_output=True, text=True)
@@ -96,7 +96,7 @@ def run_model(workdir, params_path, mode, values, trim, extra=()):
         output.unlink()
     run = subprocess.run(
         ["vvp", "-n", str(vvp), f"+params={params_path}", f"+mode={mode}", f"+list={listing}",
-         f"+out={output}", f"+trim={trim}", *extra],
+         f"+out={output}", f"+trim={trim}"],
         capture_output=True, text=True, cwd=workdir, timeout=NGSPICE_TIMEOUT_S,
     )
     (workdir / f"model_{mode}.log").write_text(run.stdout + run.stderr)

@@ -299,3 +299,11 @@ The cosimulation wrapper now passes qfg_rst out inverted, and benches/sequencer.
 ## QFG nodes of the extracted integ_a2 without their names
 
 The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The first extraction of integ_a2 named them after Magic's coordinates (net_28_65_40_02 and net_45_3_42_05), because the sign-off's renaming left some symmetric nets with Magic's names, so these benches gave no value on the configuration that simulates the drawn cell. The layout script now puts a plain label (not a port) on each QFG net, and the benches probe the extracted nodes. The figures of those five benches in the table of benches after the change above were run with --schematic, before the labels.
+
+## bias_ok stays high on a falling supply
+
+The model's wake deck lets the supply fall from its corner value to 0.2 V over 20 us with the filter running, to find the level at which bias_ok falls. The transistors' bias_ok follows the supply down to 0.49 V at tt, 0.61 V at slow_cold and 0.39 V at fast_hot (model bench, wake deck, integ_a2 extracted). At tt the output common mode is already 40 mV low at 0.82 V and 160 mV low at 0.65 V with bias_ok still high (the same deck run by hand at tt with its waveforms written out), so a sag of the supply does not take ready away. The comparator weighs one mirrored copy of the reference against half a tail, and both keep their ratio as the supply falls. The first bench version stopped at 0.5 V and its measure failed at tt and fast_hot, which is how this was found. No change was made to the bias block. A supply-level condition on bias_ok, the fix already named for the slow power-on ramps, would cover this case too. The model takes the measured level as its vdd_min, so it behaves as the transistors do.
+
+## Model bench: the bias timed by bias_ok
+
+The first wake deck timed the bias start-up by the moment the supply current reached half of its final value. The supply current overshoots to about 230 uA at tt while the integrator and QFG nodes charge (final value 176 uA), and it crossed half-way 0.7 ns after enable, which gave a time constant of 1 ns (model bench, tt). The deck now times the bias by bias_ok alone, taken as the moment the tails reach 80% of their current. Note that bias_ok rises 0.18 us after enable at tt (model bench), not near 0.6 us as in the architecture's table of modes, and that the wake bench's release at 1.38 us after enable fits the earlier flag.

@@ -1,0 +1,127 @@
+# Real-number model
+
+The model is one SystemVerilog module, `essgmf_model` in model/essgmf_model.sv, with real-valued nodes. It carries the IP's pins where they mean something and adds the supply current as a real output. The sequencer's testbench instantiates it, and the `model` bench compares its -3 dB frequency with the transistors' at every corner.
+
+## Equations
+
+Every integrator node is a differential voltage v with capacitance C, and every gm_cell drives it with the current i = Gm (x - a3 x^3) per volt of its differential input x. With Go the output conductance of one cell, each node obeys
+
+    C dv/dt = i(input cell) - i(feedback cell) - 2 Go v
+
+- integ_a1 takes the filter input and the inverted output of integ_a2.
+- integ_a2 takes integ_a1 and damps itself with its own inverted output.
+- integ_b1 and integ_b2 repeat this on the output of integ_a2.
+
+The outputs are the common mode plus and minus half of integ_b2's voltage. The nodes are integrated with a fixed step of 1 ns by a second-order Runge-Kutta (Heun) step. An ideal Butterworth model of 1 MHz gives a -3 dB frequency of 0.99934 MHz against the exact 0.99941 MHz through the same testbench and search (tb_ideal case of the measurement tests).
+
+The wake and power-down parts are:
+
+- The bias is a fraction b of its final current. With en high it follows db/dt = (1 - b)/tau_bias from zero, and it decays toward zero with the same time constant while vdd is below vdd_min or iref below half of its 10 uA.
+- bias_ok is high while en is high, vdd is at least vdd_min, iref is at least 5 uA and b has reached ok_frac. It falls in the same time step as en, vdd or iref.
+- Gm scales with b, so the filter wakes with the bias. The trim pins scale Gm by gm_trim per code away from the code at which Gm was measured.
+- The output common mode follows v_out_pd + b (v_out - v_out_pd) through a first-order lag tau_cm, and the vcm pin follows v_cm_pd + b (v_cm - v_cm_pd).
+- A falling edge of qfg_rst adds step_rel to the output common mode, which then settles with tau_cm. While qfg_rst is low, the internal `qfg_error` rises at the drift rate, and qfg_rst high clears it. The outputs filter in both states.
+- With en low the outputs sit at v_out_pd, vcm at v_cm_pd and i_vdd at i_pd. With en high, i_vdd = i_pd + b (i_on - i_pd).
+
+The model has no clipping, noise, offset or supply ramp detector. Note that the transistors' bias_ok is also held low while the supply rises faster than about 25 mV/us, which the model leaves out.
+
+## Pins
+
+| pin | type | meaning |
+|---|---|---|
+| vdd | input real | supply (V) |
+| iref | input real | reference current (A), 10 uA nominal |
+| inp, inn | input real | inputs (V) |
+| outp, outn | output real | outputs (V) |
+| vcm | output real | common-mode reference (V) |
+| en | input logic | 1 enables |
+| qfg_rst | input logic | 1 ties the QFG gates, its fall is the release |
+| trim2, trim1, trim0 | input logic | tail trim, 100 is nominal |
+| bias_ok | output logic | bias within its threshold, supply and reference present |
+| i_vdd | output real | supply current (A), vdd and iref pins together, model only |
+
+## Parameters
+
+The model reads `name value` lines at time 0 with `$fscanf` from the file named by the plusarg `+params=FILE`. A file named so must exist, and an unknown name or an unreadable line stops the simulation. Without the plusarg it reads essgmf_model.params from the working folder if there is one, and otherwise keeps its defaults, which are the tt figures below.
+
+The `model` bench (benches/model/model.py, a command bench in signoff/essgmf.toml) runs three block decks at the corner through the kit header and netlists that signoff gives it, with integ_a2 from its extracted layout:
+
+| deck | what it simulates | parameters |
+|---|---|---|
+| benches/model/cell.sp | one gm_cell with the bias and a real cmfb, outputs held at vcm | Gm (ac at 10 kHz), Go (ac at 10 Hz on the drains), a3 (dc sweep of the differential input to +/- 0.3 V, fitted to i = c1 x + c3 x^3 + c5 x^5 over +/- 0.2 V, a3 = -c3/c1), gm_trim (Gm at codes 000 and 111), drift (M2 gate current over the QFG node's capacitance) |
+| benches/model/nodes.sp | each integrator with the next stages that load it, its own wire loads and 0.5 pF per output on integ_b2 | C of each node, from the imaginary part of the node admittance at 1 MHz |
+| benches/model/wake.sp | the whole essgmf, enable at 4 us, release at 8 us, then vdd falling to 0.2 V over 20 us | i_pd, v_out_pd, v_cm_pd, i_on, v_cm, v_out, tau_bias, tau_cm, step_rel, vdd_min |
+
+tau_bias comes from the time at which bias_ok rises, taken as the moment the bias reaches ok_frac = 0.8, because the bias comparator trips at 75 to 80% of the tail current. The supply current overshoots while the nodes charge, so it could not time the bias. tau_cm is solved so that the model's common mode reaches 90% of its way at the time the transistors' does. step_rel is the larger common-mode excursion, with its sign, in the 1 us after the release. vdd_min is the supply at which the transistors' bias_ok falls below half of vdd.
+
+Figures of the `model` bench (`signoff sim signoff/essgmf.toml model --corner CORNER`, trim 100, model parameters from the schematic gm_cell, cmfb and bias and the extracted integ_a2):
+
+| parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Gm (uS) | 15.62 | 16.16 | 15.17 |
+| Go (uS) | 0.1255 | 0.0896 | 0.1598 |
+| a3 (1/V^2) | 0.631 | 0.775 | 0.540 |
+| gm_trim (% per code) | 1.64 | 1.59 | 1.69 |
+| C of integ_a1, integ_a2 (pF) | 4.631, 1.440 | 5.086, 1.571 | 4.176, 1.310 |
+| C of integ_b1, integ_b2 (pF) | 1.920, 3.285 | 2.106, 3.581 | 1.735, 2.989 |
+| v_cm, v_out (V) | 0.660, 0.668 | 0.678, 0.683 | 0.643, 0.652 |
+| tau_bias (us) | 0.111 | 0.124 | 0.097 |
+| tau_cm (us) | 0.149 | 0.185 | 0.127 |
+| step_rel (mV) | -0.009 | -0.006 | -0.009 |
+| QFG drift (mV/us) | 0.012 | 0.003 | 0.042 |
+| vdd_min (V) | 0.490 | 0.607 | 0.389 |
+| i_on (uA) | 175.7 | 159.9 | 188.8 |
+| i_pd (uA) | 0.013 | 0.0002 | 0.416 |
+| v_out_pd, v_cm_pd (mV) | 2.9, 0.0 | 9.2, 0.0 | 5.5, 1.1 |
+
+The bias_ok delay is ok_frac's share of tau_bias, 0.18 us at tt, 0.20 us at slow_cold and 0.16 us at fast_hot (model). The phase of Gm at 1 MHz is -0.2 deg at every corner (cell deck, schematic), so the model leaves it out.
+
+## Model against the transistors
+
+The `model` bench also runs the whole filter's ac deck (benches/ac.sp, with its own includes replaced) at the corner's own temperature and trim 100, and the model in Icarus with 10 mV differential sines. The model's -3 dB frequency is found on 17 points from 0.6 to 1.4 times the transistors' figure and refined on 7 points 0.5% apart. The model_f3db row judges |f3db(model) - f3db(transistors)| / f3db(transistors) against 5%.
+
+| corner | f3db, model | f3db, extracted | error | DC gain, model | DC gain, extracted |
+|---|---|---|---|---|---|
+| tt, 27 C | 0.9745 MHz | 0.9764 MHz | 0.19% | -0.281 dB | -0.289 dB |
+| slow_cold, -40 C | 0.9232 MHz | 0.9238 MHz | 0.06% | -0.194 dB | -0.200 dB |
+| fast_hot, 85 C | 1.0431 MHz | 1.0476 MHz | 0.43% | -0.370 dB | -0.378 dB |
+
+"Extracted" is the filter with integ_a2 from its extracted layout and every other block from its schematic. Each corner's run takes about 40 s on one core.
+
+## Records
+
+### HD3 against amplitude
+
+`make model-hd3` runs the model at 200 kHz with differential input amplitudes from 100 mVpp upward in steps of 10%, with parameters from the block decks at each corner (trim 100). HD3 is the third harmonic against the fundamental of the differential output over four periods after 6 us of settling.
+
+| input (mVpp) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 | -63.0 dBc | -60.6 dBc | -65.1 dBc |
+| 200 | -50.8 dBc | -48.4 dBc | -52.9 dBc |
+| 314 | -42.8 dBc | -40.3 dBc | -45.0 dBc |
+| 418 | -37.6 dBc | -35.1 dBc | -39.8 dBc |
+| 459 | -35.9 dBc | -33.3 dBc | -38.0 dBc |
+| 505 | -34.1 dBc | -31.5 dBc | -36.3 dBc |
+| 556 | -32.2 dBc | -29.6 dBc | -34.5 dBc |
+| input for -35 dBc | 481 mVpp | 419 mVpp | 541 mVpp |
+| output for -35 dBc | 464 mVpp | 409 mVpp | 516 mVpp |
+
+All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.5 dBc at slow_cold and -52.6 dBc at fast_hot (`signoff sim` of the hd3 bench at each corner, extracted), against -50.8, -48.4 and -52.9 dBc from the model. The model keeps its cubic at every amplitude, so it says nothing about clipping above the swings in the table.
+
+### Trim sweep
+
+`make trim-sweep` runs the `model` bench at every trim code and corner, so each code has its own block-deck parameters and its own transistor response.
+
+TRIM_TABLE
+
+### Noise-limited dynamic range
+
+`make model-dr` takes the output swing for -35 dBc HD3 from the model (as in the HD3 table) and the output noise from the noise bench's deck (benches/noise.sp, integrated from 1 kHz to 2 MHz by .noise, extracted) run at the same corner. The dynamic range is the rms of that swing over the rms noise.
+
+| corner | output swing for -35 dBc (model) | output noise, 1 kHz to 2 MHz (extracted) | dynamic range |
+|---|---|---|---|
+| tt | 464 mVpp | 237 uV rms | 56.8 dB |
+| slow_cold | 409 mVpp | 213 uV rms | 56.6 dB |
+| fast_hot | 516 mVpp | 258 uV rms | 57.0 dB |
+
+The swing falls at slow_cold with the larger third-order term of the cell (0.775 against 0.631 1/V^2 at tt), and the noise falls with it, so the range moves by less than 0.4 dB over the corners.
