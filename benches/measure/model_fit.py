@@ -43,6 +43,24 @@ def columns(text, count):
     return rows
 
 
+# WIRE LOADS
+# the c= value of one cparasitic instance in a cell file, in farads
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def wire_load(text, instance):
+    pattern = re.compile(rf"^\s*{re.escape(instance)}\s+\S+\s+\S+\s+cparasitic\s+c=([0-9.eE+-]+)([fpnu]?)\s*$",
+                         re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{instance}: {len(found)} cparasitic lines")
+    number, unit = found[0]
+    try:
+        return float(number) * SCALE.get(unit.lower(), 1.0)
+    except ValueError:
+        raise MeasureError(f"{instance}: c={number}{unit} is not a number")
+
+
 # THIRD-ORDER TERM
 # Least squares of i = c1 v + c3 v^3 + c5 v^5 over |v| <= span; a3 = -c3/c1, so that
 # i = Gm (v - a3 v^3) near the origin. The fifth-order term keeps the swing's ends out of c3.

@@ -137,6 +137,28 @@ def model_hd3(workdir, params_path, trim):
     return 2 * swing, 2 * swing * gains[below]
 
 
+# WIRE LOADS
+# each integrator node's estimated wiring per side, as the level cells place it; the
+# model's nodes are differential, so both sides must carry the same load
+def wire_pair(text, stem):
+    positive = model_fit.wire_load(text, stem + "p")
+    if model_fit.wire_load(text, stem + "n") != positive:
+        raise BenchError(f"{stem}p and {stem}n differ")
+    return positive
+
+
+def wire_loads():
+    biquad_a = (ROOT / "cells" / "biquad_a.sp").read_text()
+    biquad_b = (ROOT / "cells" / "biquad_b.sp").read_text()
+    core = (ROOT / "cells" / "essgmf_core.sp").read_text()
+    return {
+        "w_a1": wire_pair(biquad_a, "xwm"),
+        "w_a2": wire_pair(biquad_a, "xwf") + wire_pair(core, "xwm"),
+        "w_b1": wire_pair(biquad_b, "xwm"),
+        "w_b2": wire_pair(biquad_b, "xwf"),
+    }
+
+
 # PARAMETERS
 def parameters(workdir, netlist, header, trim):
     cell_body = ROOT / "benches" / "model" / "cell.sp"
@@ -153,7 +175,8 @@ def parameters(workdir, netlist, header, trim):
     gm_trim = (high["gm_s"] - low["gm_s"]) / 7 / cell["gm_s"]
 
     node_names = ["c_a1", "c_a2", "c_b1", "c_b2"]
-    nodes = run_deck("nodes", compose(ROOT / "benches" / "model" / "nodes.sp", netlist, header, {"trim": trim}),
+    node_params = {"trim": trim, **{name: f"{value:.6e}" for name, value in wire_loads().items()}}
+    nodes = run_deck("nodes", compose(ROOT / "benches" / "model" / "nodes.sp", netlist, header, node_params),
                      workdir, node_names)
     for name in node_names:
         if nodes[name] <= 0:

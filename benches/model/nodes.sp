@@ -1,5 +1,5 @@
 essgmf model parameters: differential capacitance of each integrator node
-.param trim=4
+.param trim=4 w_a1=15f w_a2=50f w_b1=15f w_b2=20f
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -28,11 +28,12 @@ rrstb rstbp rstb 1k
 ebuf cmin 0 vcm 0 1
 
 * NODE A1
-* integ_a1 into integ_a2's input, as in biquad_a
+* integ_a1 into integ_a2's input, as in biquad_a. The wire loads are set by the model
+* bench from biquad_a, biquad_b and essgmf_core.
 xa1 vdd vss cmin cmin cmin cmin n1p n1n c1 c1 vcm vqb vbn rst rstb integ_a1
 xl1 vdd vss n1p n1n l1n l1p l1p l1n k1 k1 vcm vqb vbn rst rstb integ_a2
-xw1p n1p vss cparasitic c=15f
-xw1n n1n vss cparasitic c=15f
+xw1p n1p vss cparasitic c={w_a1}
+xw1n n1n vss cparasitic c={w_a1}
 ip1 vss n1p dc 0 ac 0.5
 in1 vss n1n dc 0 ac 0.5 180
 
@@ -41,16 +42,16 @@ in1 vss n1n dc 0 ac 0.5 180
 xa2 vdd vss cmin cmin n2n n2p n2p n2n c2 c2 vcm vqb vbn rst rstb integ_a2
 xl2a vdd vss cmin cmin n2n n2p l2p l2n k2a k2a vcm vqb vbn rst rstb integ_a1
 xl2b vdd vss n2p n2n cmin cmin m2p m2n k2b k2b vcm vqb vbn rst rstb integ_b1
-xw2p n2p vss cparasitic c=50f
-xw2n n2n vss cparasitic c=50f
+xw2p n2p vss cparasitic c={w_a2}
+xw2n n2n vss cparasitic c={w_a2}
 ip2 vss n2p dc 0 ac 0.5
 in2 vss n2n dc 0 ac 0.5 180
 
 * NODE B1
 xb1 vdd vss cmin cmin cmin cmin n3p n3n c3 c3 vcm vqb vbn rst rstb integ_b1
 xl3 vdd vss n3p n3n l3n l3p l3p l3n k3 k3 vcm vqb vbn rst rstb integ_b2
-xw3p n3p vss cparasitic c=15f
-xw3n n3n vss cparasitic c=15f
+xw3p n3p vss cparasitic c={w_b1}
+xw3n n3n vss cparasitic c={w_b1}
 ip3 vss n3p dc 0 ac 0.5
 in3 vss n3n dc 0 ac 0.5 180
 
@@ -58,8 +59,8 @@ in3 vss n3n dc 0 ac 0.5 180
 * integ_b2 damped by its own outputs, feeding back to integ_b1, with the output load
 xb2 vdd vss cmin cmin n4n n4p n4p n4n c4 c4 vcm vqb vbn rst rstb integ_b2
 xl4 vdd vss cmin cmin n4n n4p l4p l4n k4 k4 vcm vqb vbn rst rstb integ_b1
-xw4p n4p vss cparasitic c=20f
-xw4n n4n vss cparasitic c=20f
+xw4p n4p vss cparasitic c={w_b2}
+xw4n n4n vss cparasitic c={w_b2}
 cop n4p vss 0.5p
 con n4n vss 0.5p
 ip4 vss n4p dc 0 ac 0.5

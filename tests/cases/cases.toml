@@ -203,6 +203,23 @@ args = ["swing_never"]
 fails = true
 figures = ["never_v"]
 
+[[case]]
+script = "model_fit_case.py"
+args = ["wire_known"]
+expect = { wire_mid_ff = [15.0, 0.001], wire_mid_n_ff = [15.0, 0.001], wire_out_ff = [20.0, 0.001] }
+
+[[case]]
+script = "model_fit_case.py"
+args = ["wire_missing"]
+fails = true
+figures = ["wire_none_ff"]
+
+[[case]]
+script = "model_fit_case.py"
+args = ["wire_garbled"]
+fails = true
+figures = ["wire_bad_ff"]
+
 # 0.2828 Vpp is 100 mV rms, 80 dB above 10 uV
 [[case]]
 script = "model_fit_case.py"

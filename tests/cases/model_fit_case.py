@@ -112,6 +112,28 @@ def dr_no_noise():
     show("dr_zero_db", model_fit.dynamic_range_db(0.5, 0.0))
 
 
+WIRES = """* biquad_x
+xwmp midp vss cparasitic c=15f
+xwmn midn vss cparasitic c=0.015p
+xwfp outp vss cparasitic c=2e-14
+xwfx outp vss cparasitic c=2q
+"""
+
+
+def wire_known():
+    show("wire_mid_ff", 1e15 * model_fit.wire_load(WIRES, "xwmp"))
+    show("wire_mid_n_ff", 1e15 * model_fit.wire_load(WIRES, "xwmn"))
+    show("wire_out_ff", 1e15 * model_fit.wire_load(WIRES, "xwfp"))
+
+
+def wire_missing():
+    show("wire_none_ff", 1e15 * model_fit.wire_load(WIRES, "xwfn"))
+
+
+def wire_garbled():
+    show("wire_bad_ff", 1e15 * model_fit.wire_load(WIRES, "xwfx"))
+
+
 def figures_missing():
     found = model_fit.figures("gm_s = 1.5e-05\n", ["gm_s", "go_s"])
     show("missing_gm", found["gm_s"])

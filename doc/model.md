@@ -49,7 +49,7 @@ The `model` bench (benches/model/model.py, a command bench in signoff/essgmf.tom
 | deck | what it simulates | parameters |
 |---|---|---|
 | benches/model/cell.sp | one gm_cell with the bias and a real cmfb, outputs held at vcm | Gm (ac at 10 kHz), Go (ac at 10 Hz on the drains), a3 (dc sweep of the differential input to +/- 0.3 V, fitted to i = c1 x + c3 x^3 + c5 x^5 over +/- 0.2 V, a3 = -c3/c1), gm_trim (Gm at codes 000 and 111), drift (M2 gate current over the QFG node's capacitance) |
-| benches/model/nodes.sp | each integrator with the next stages that load it, its own wire loads and 0.5 pF per output on integ_b2 | C of each node, from the imaginary part of the node admittance at 1 MHz |
+| benches/model/nodes.sp | each integrator with the next stages that load it, the wire loads read from biquad_a, biquad_b and essgmf_core, and 0.5 pF per output on integ_b2 | C of each node, from the imaginary part of the node admittance at 1 MHz |
 | benches/model/wake.sp | the whole essgmf, enable at 4 us, release at 8 us, then vdd falling to 0.2 V over 20 us | i_pd, v_out_pd, v_cm_pd, i_on, v_cm, v_out, tau_bias, tau_cm, step_rel, vdd_min |
 
 tau_bias comes from the time at which bias_ok rises, taken as the moment the bias reaches ok_frac = 0.8, because the bias comparator trips at 75 to 80% of the tail current. The supply current overshoots while the nodes charge, so it could not time the bias. tau_cm is solved so that the model's common mode reaches 90% of its way at the time the transistors' does. step_rel is the larger common-mode excursion, with its sign, in the 1 us after the release. vdd_min is the supply at which the transistors' bias_ok falls below half of vdd.
@@ -110,9 +110,20 @@ All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.5 dB
 
 ### Trim sweep
 
-`make trim-sweep` runs the `model` bench at every trim code and corner, so each code has its own block-deck parameters and its own transistor response.
+`make trim-sweep` runs the `model` bench at every trim code and corner, so each code has its own block-deck parameters and its own transistor response. Each cell gives the model's figure and then the extracted one.
 
-TRIM_TABLE
+| trim | f3db at tt, 27 C (MHz) | f3db at slow_cold, -40 C (MHz) | f3db at fast_hot, 85 C (MHz) | DC gain at tt (dB) |
+|---|---|---|---|---|
+| 000 | 0.9074 / 0.9097 | 0.8615 / 0.8622 | 0.9694 / 0.9728 | -0.262 / -0.272 |
+| 001 | 0.9255 / 0.9274 | 0.8781 / 0.8789 | 0.9892 / 0.9931 | -0.267 / -0.276 |
+| 010 | 0.9427 / 0.9447 | 0.8939 / 0.8944 | 1.0081 / 1.0118 | -0.271 / -0.280 |
+| 011 | 0.9589 / 0.9612 | 0.9089 / 0.9100 | 1.0260 / 1.0297 | -0.276 / -0.284 |
+| 100 | 0.9745 / 0.9764 | 0.9232 / 0.9238 | 1.0431 / 1.0476 | -0.281 / -0.289 |
+| 101 | 0.9893 / 0.9915 | 0.9368 / 0.9373 | 1.0595 / 1.0634 | -0.286 / -0.293 |
+| 110 | 1.0035 / 1.0059 | 0.9497 / 0.9508 | 1.0752 / 1.0791 | -0.292 / -0.297 |
+| 111 | 1.0171 / 1.0191 | 0.9622 / 0.9630 | 1.0903 / 1.0949 | -0.297 / -0.301 |
+
+The model is within 0.43% of the transistors at every code and corner. Against code 100, the codes move the -3 dB frequency (extracted) by -6.8 to +4.4% at tt, -6.7 to +4.2% at slow_cold and -7.1 to +4.5% at fast_hot, in steps of 1.3 to 1.9% of the code-100 figure. That is wider than the +/- 3% in the budget table of the architecture. The DC gain stays between -0.389 and -0.184 dB (extracted) over all codes and corners.
 
 ### Noise-limited dynamic range
 
