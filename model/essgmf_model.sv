@@ -123,8 +123,8 @@ module essgmf_model #(
   endfunction
 
   // NODE EQUATIONS
-  // C dv/dt = sum of cell currents - Go v on each differential node. Every node carries
-  // the output conductance of its two cells.
+  // C dv/dt = sum of cell currents - 2 Go v on each differential node, since every node
+  // carries the output conductance of its two cells
   function automatic real d_a1(input real vin, input real a1, input real a2);
     d_a1 = (cell_current(vin) - cell_current(a2) - 2.0 * go * a1) / c_a1;
   endfunction
@@ -158,7 +158,7 @@ module essgmf_model #(
   always @(negedge qfg_rst) if (powered) cm = cm + step_rel;
 
   // TIME STEP
-  real dt, vin, target;
+  real dt, vin, target, bias_factor, cm_factor;
   real k1_a1, k1_a2, k1_b1, k1_b2;
   real k2_a1, k2_a2, k2_b1, k2_b2;
   real p_a1, p_a2, p_b1, p_b2;
@@ -173,12 +173,16 @@ module essgmf_model #(
     bias_up = 1'b0;
     dt = STEP_NS * 1e-9;
 
+    // exact first-order steps, which stay stable for a time constant shorter than dt
+    bias_factor = 1.0 - $exp(-dt / tau_bias);
+    cm_factor = 1.0 - $exp(-dt / tau_cm);
+
     forever begin
       // bias start-up
       if (!powered) bias = 0.0;
       else begin
         target = (supply_ok && ref_ok) ? 1.0 : 0.0;
-        bias = bias + (target - bias) * dt / tau_bias;
+        bias = bias + (target - bias) * bias_factor;
       end
       bias_up = (bias >= ok_frac);
 
@@ -205,7 +209,7 @@ module essgmf_model #(
 
       // common mode and QFG node
       if (powered) begin
-        cm = cm + (v_out_pd + bias * (v_out - v_out_pd) - cm) * dt / tau_cm;
+        cm = cm + (v_out_pd + bias * (v_out - v_out_pd) - cm) * cm_factor;
         qfg_error = (qfg_rst === 1'b1) ? 0.0 : qfg_error + drift * dt;
       end else begin
         v_a1 = 0.0; v_a2 = 0.0; v_b1 = 0.0; v_b2 = 0.0;
