@@ -54,7 +54,11 @@ module essgmf_seq #(
   logic [STEP_WIDTH-1:0]  step, step_next;   // refreshes at this period
 
   // CLOCK GATE
-  assign enable = en & bias_ok;
+  // always_comb runs once at time zero after every process has started, so a
+  // sequencer powered up with en or bias_ok already low sees the falling edge
+  // that clears the synchroniser. A continuous assignment can settle before the
+  // registers wait for that edge and leaves them unknown in simulation.
+  always_comb enable = en & bias_ok;
 
   sg13g2_lgcp_1 u_icg (
     .GCLK (gclk),
