@@ -135,3 +135,75 @@ script = "area_case.py"
 args = ["no_bias"]
 fails = true
 figures = ["total_um2"]
+
+# Figures of the sequencer's flow from reports that flow_case.py writes: the
+# worst slack and the derate with the worst first and last, and every missing,
+# garbled or inconsistent report, which must fail.
+[[case]]
+script = "flow_case.py"
+args = ["known"]
+expect = { drc_violations = [2, 0], setup_slack_slow_ns = [3.25, 0.0001], hold_slack_slow_ns = [-0.05, 0.0001], setup_slack_fast_ns = [1.125, 0.0001], hold_slack_fast_ns = [0.3, 0.0001], derate_pct = [4.0, 0.001] }
+
+[[case]]
+script = "flow_case.py"
+args = ["swapped"]
+expect = { drc_violations = [2, 0], setup_slack_slow_ns = [1.125, 0.0001], hold_slack_slow_ns = [0.3, 0.0001], setup_slack_fast_ns = [3.25, 0.0001], hold_slack_fast_ns = [-0.05, 0.0001], derate_pct = [4.0, 0.001] }
+
+[[case]]
+script = "flow_case.py"
+args = ["clean"]
+expect = { drc_violations = [0, 0], setup_slack_slow_ns = [1.125, 0.0001], hold_slack_fast_ns = [0.3, 0.0001], derate_pct = [4.5, 0.001] }
+
+[[case]]
+script = "flow_case.py"
+args = ["missing_timing"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["missing_drc"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["garbled_slack"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["no_hold"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["no_paths"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["no_early"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["count_differs"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["no_box"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
+
+[[case]]
+script = "flow_case.py"
+args = ["no_count"]
+fails = true
+figures = ["drc_violations", "setup_slack_slow_ns", "derate_pct"]
