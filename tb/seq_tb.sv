@@ -124,6 +124,12 @@ module seq_tb;
     clock_running = 1;
   endtask
 
+  // A sequence that hangs is an error, not a pass.
+  initial begin
+    #2000000;
+    $fatal(1, "seq_tb did not finish");
+  end
+
   // SEQUENCE
   initial begin
     // power-down with the clock running
@@ -161,7 +167,11 @@ module seq_tb;
     #(17.1);
     en = 1'b1;
     wait_bias_ok("before en fell between release and ready");
-    wait (qfg_rst === 1'b0);
+    fork
+      wait (qfg_rst === 1'b0);
+      #5000;
+    join_any
+    disable fork;
     clocks(2);
     check(ready === 1'b0, "ready high 2 clocks after the release");
     en = 1'b0;

@@ -13,7 +13,7 @@ fi
 
 # TOOLS OF THE MACHINE IMAGE
 missing=0
-for tool in ngspice iverilog magic signoff /usr/bin/python3; do
+for tool in ngspice iverilog vvp magic signoff /usr/bin/python3 openroad yosys klayout; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not installed" >&2
     missing=1
@@ -28,4 +28,16 @@ if [ ! -d "$kit/libs.tech/ngspice" ]; then
   echo "setup: the IHP SG13G2 kit is not at $kit" >&2
   missing=1
 fi
+flow="${FLOW_HOME:-/opt/orfs/flow}"
+if [ ! -f "$flow/Makefile" ] || [ ! -d "$flow/platforms/ihp-sg13g2" ]; then
+  echo "setup: the OpenROAD flow scripts with the ihp-sg13g2 platform are not at $flow" >&2
+  missing=1
+fi
+probe=$(mktemp --suffix=.sv)
+echo "module probe (input logic a, output logic b); assign b = a; endmodule" >"$probe"
+if ! yosys -q -p "read_slang $probe" >/dev/null 2>&1; then
+  echo "setup: yosys cannot read SystemVerilog with its built-in read_slang" >&2
+  missing=1
+fi
+rm -f "$probe"
 exit "$missing"

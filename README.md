@@ -49,6 +49,8 @@ On its own (signoff/integ_a2.toml, SIGNOFF PASS: DRC, LVS, extraction) the drawn
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`. The long records (2 ms hold, refresh periods, slow ramps of 300 us and 1 ms, 100 mismatch seeds, crossings) are in doc/design_notes.md, doc/mismatch.md and doc/crossings.md.
 
+The sequencer's testbench, reset test and OpenROAD flow, with their figures, are described in doc/sequencer.md.
+
 ## Pins
 
 | pin | direction | level |
@@ -73,7 +75,7 @@ Two commands do all of the set-up on a fresh machine of this image and run the w
     tools/setup.sh && make sim      # the whole filter at tt: frequency response and two-tone rejection
     tools/setup.sh && make check    # builds the sequencer and the integ_a2 layout, runs the measurement tests and signoff, prints pending
 
-`tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` and signoff. CI runs `.ci/run`, which calls the second command.
+`tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, signoff, and for the sequencer's flow OpenROAD, Yosys with its built-in read_slang, KLayout and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow). CI runs `.ci/run`, which calls the second command.
 
 ## Sign-off
 

@@ -299,3 +299,7 @@ The cosimulation wrapper now passes qfg_rst out inverted, and benches/sequencer.
 ## QFG nodes of the extracted integ_a2 without their names
 
 The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The first extraction of integ_a2 named them after Magic's coordinates (net_28_65_40_02 and net_45_3_42_05), because the sign-off's renaming left some symmetric nets with Magic's names, so these benches gave no value on the configuration that simulates the drawn cell. The layout script now puts a plain label (not a port) on each QFG net, and the benches probe the extracted nodes. The figures of those five benches in the table of benches after the change above were run with --schematic, before the labels.
+
+## Sequencer unknown after a power-on with en high
+
+The reset test (seq_reset) powers up sequencers with en high and bias_ok low from time zero. Where neither input had an event at time zero, qfg_rst and ready stayed unknown for the whole 20 us run in Icarus (unknown = 1341, all from that case, run by hand on the previous RTL). The enable was a continuous assignment, which settled at 0 before the synchroniser's process waited on its falling edge, so the synchroniser was never cleared and the counter never left its unknown state. The enable is now computed in an always_comb block, which the language runs once at time zero after every process has started, and seq_reset prints unknown = 0 (`signoff sim`, tt, RTL). The synthesized flip-flops clear on the level, so the netlist and the silicon were never affected, and the wake bench, which cosimulates the RTL, gave the same release at 1.378 us and ready at 1.628 us after the change (tt, schematic).
