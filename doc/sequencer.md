@@ -97,4 +97,4 @@ flow/run.sh runs the stock OpenROAD flow scripts on platform ihp-sg13g2 from syn
 | hold slack, fast | 0.099 ns | at least 0 |
 | derate | 5.0% | at least 5% |
 
-These are from `signoff sim signoff/essgmf.toml seq_flow --corner tt`, on the routed layout with parasitics extracted by OpenRCX, in 1 min 35 s on two threads. After routing the cells take 3340 um² at 37% utilization. The setup slack is set by the output delay, and the fast hold slack by the flow's hold margin. The drc_violations figure is the detailed router's count. The flow's own KLayout check (`make drc` with the platform's minimal deck), run once by hand on the GDS of the same run, gave 15 results in 9 s, every one a global density or fill coverage rule (AFil, GFil, Metal1 to Metal5, TopMetal1 and TopMetal2), which the chip's fill sets. No width, space or enclosure rule was broken. LVS was not run, because `make lvs` of the flow does not work as installed.
+These are from `signoff sim signoff/essgmf.toml seq_flow --corner tt`, on the routed layout with parasitics extracted by OpenRCX, with the same figures in all three runs made (`--corner` tt, slow_cold and fast_hot, which the flow does not use), each taking 79 to 97 s of wall time on two threads. After routing the cells take 3340 um² at 37% utilization. The setup slack is set by the output delay, and the fast hold slack by the flow's hold margin. The drc_violations figure is the detailed router's count. The flow's own KLayout check (`make drc` with the platform's minimal deck), run once by hand on the GDS of the same run, gave 15 results in 9 s, every one a global density or fill coverage rule (AFil, GFil, Metal1 to Metal5, TopMetal1 and TopMetal2), which the chip's fill sets. No width, space or enclosure rule was broken. LVS was not run, because `make lvs` of the flow does not work as installed.
