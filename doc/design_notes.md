@@ -307,3 +307,7 @@ The model's wake deck lets the supply fall from its corner value to 0.2 V over 2
 ## Model bench: the bias timed by bias_ok
 
 The first wake deck timed the bias start-up by the moment the supply current reached half of its final value. The supply current overshoots to about 230 uA at tt while the integrator and QFG nodes charge (final value 176 uA), and it crossed half-way 0.7 ns after enable, which gave a time constant of 1 ns (model bench, tt). The deck now times the bias by bias_ok alone, taken as the moment the tails reach 80% of their current. Note that bias_ok rises 0.18 us after enable at tt (model bench), not near 0.6 us as in the architecture's table of modes, and that the wake bench's release at 1.38 us after enable fits the earlier flag.
+
+## Sequencer unknown after a power-on with en high
+
+The reset test (seq_reset) powers up sequencers with en high and bias_ok low from time zero. Where neither input had an event at time zero, qfg_rst and ready stayed unknown for the whole 20 us run in Icarus (unknown = 1341, all from that case, run by hand on the previous RTL). The enable was a continuous assignment, which settled at 0 before the synchroniser's process waited on its falling edge, so the synchroniser was never cleared and the counter never left its unknown state. The enable is now computed in an always_comb block, which the language runs once at time zero after every process has started, and seq_reset prints unknown = 0 (`signoff sim`, tt, RTL). The synthesized flip-flops clear on the level, so the netlist and the silicon were never affected, and the wake bench, which cosimulates the RTL, gave the same release at 1.378 us and ready at 1.628 us after the change (tt, schematic).
