@@ -1,4 +1,4 @@
-* bias: reference mirrors, tail trim, vcm and vqb replicas, power-down and bias-good flag
+* bias: reference mirrors, tail trim, vcm and vqb replicas, power-down, supply level and bias-good flag
 * Junction areas and perimeters: as, ad, ps and pd are left at 0 on every MOS, so the
 * kit's sg13_lv subcircuit fills them from w and ng.
 .subckt bias vdd vss iref en enb trim2 trim1 trim0 vbn vcm vqb bias_ok
@@ -120,8 +120,8 @@ xpuk cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * (tau 5 us) to within about 55 mV of its end, which a 1:1 mirror missed (release at
 * 0.63 V and at 0.99 V, startup_slow bench, tt). The diode's current has to decay by the mirror ratio after the ramp,
 * and that sets the recovery (about 2 us after a 10 us ramp), so the gain is not
-* higher. A level detector was not used, because threshold voltages cannot tell
-* 1.0 V from 1.2 V over the corners and the supply keeps rising after any level.
+* higher. The level detector below does not replace it, because the supply can keep
+* rising well past the level.
 xcr vdd rd cap_cmim w=52u l=52u
 xrd rd rd vss vss sg13_lv_nmos w=2u l=2u
 xrm1 rampn rd vss vss sg13_lv_nmos w=2u l=2u
@@ -135,6 +135,32 @@ xrip ramp rampn vdd vdd sg13_lv_pmos w=0.3u l=1u
 xrk okn ramp vss vss sg13_lv_nmos w=1u l=0.13u
 * power-down: rampn held at vdd, since with the copy and the mirror both off it floated
 xpur rampn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* SUPPLY-LEVEL DETECTOR
+* xlk holds bias_ok low until 3/7 of vdd passes the VGS of xlc at 0.9 uA. xlc runs near
+* its zero-temperature-coefficient current, so the level follows the process only, from
+* 0.90 V at ff to 1.04 V at ss over -40 to 85 C (trial dc sweep of this block,
+* schematic). On a slow ramp the CMFB holds the output common mode from about 0.85 V at
+* fast_hot. Only the divider's ratio matters, and rhigh keeps it short. The switch is
+* at the top, so an open switch reads as a low supply.
+xlsw ltop enb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xld1 ltop ld1 vss rhigh w=0.5u l=63u
+xld2 ld1 ld2 vss rhigh w=0.5u l=63u
+xld3 ld2 ld3 vss rhigh w=0.5u l=63u
+xld4 ld3 tap vss rhigh w=0.5u l=63u
+xld5 tap ld5 vss rhigh w=0.5u l=63u
+xld6 ld5 ld6 vss rhigh w=0.5u l=63u
+xld7 ld6 vss vss rhigh w=0.5u l=63u
+xlp lp1 pg vdd vdd sg13_lv_pmos w=1.8u l=2u ng=3
+xlpc lvl pcas lp1 vdd sg13_lv_pmos w=1.8u l=1u ng=3
+xlc lvl tap vss vss sg13_lv_nmos w=2u l=20u
+* power-down: lvl held low, since with the copy and xlc both off it floated
+xpdl lvl enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlin lvlb lvl vss vss sg13_lv_nmos w=0.3u l=1u
+xlip lvlb lvl vdd vdd sg13_lv_pmos w=0.3u l=1u
+xl2n low lvlb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl2p low lvlb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlk okn low vss vss sg13_lv_nmos w=1u l=0.13u
 
 * FLAG BUFFER
 * long first stage, because cmp moves slowly and a short one would draw crowbar current
