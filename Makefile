@@ -5,9 +5,9 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps gates
 
-all: rtl
+all: rtl gates
 
 # whole filter at tt: frequency response and the two-tone function bench
 sim: rtl layout
@@ -18,7 +18,7 @@ sim: rtl layout
 # included by them); the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl layout test
+check: rtl layout gates test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -45,6 +45,30 @@ ramps: rtl layout
 
 test:
 	$(PYTHON) tests/run.py
+
+# SEQUENCER AS KIT CELLS
+# Yosys onto the typical Liberty, then a SPICE subcircuit of the kit's
+# transistor cells for the pd and power benches
+KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+GATES_LIB   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATES_V     := build/seq/essgmf_seq.v
+GATES_SPICE := build/seq/essgmf_seq.sp
+
+gates: $(GATES_SPICE)
+
+$(GATES_V): rtl/essgmf_seq.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/seq/yosys.log -p "read_liberty -lib $(GATES_LIB); \
+	  read_verilog -sv rtl/essgmf_seq.sv; hierarchy -check -top essgmf_seq; \
+	  synth -top essgmf_seq -flatten; dfflibmap -liberty $(GATES_LIB); \
+	  abc -liberty $(GATES_LIB); hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  splitnets -ports; opt_clean -purge; check -assert; \
+	  tee -o build/seq/stat.txt stat -liberty $(GATES_LIB); \
+	  write_verilog -noattr -noexpr -nohex -nodec $@"
+
+$(GATES_SPICE): $(GATES_V) tools/gates_to_spice.py signoff/essgmf.toml
+	$(PYTHON) tools/gates_to_spice.py $(GATES_V) $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ \
+	  --listed signoff/essgmf.toml
 
 # CROSSINGS
 # each block's shortest bench once at every crossing of crossings/crossings.toml,

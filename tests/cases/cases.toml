@@ -135,3 +135,34 @@ script = "area_case.py"
 args = ["no_bias"]
 fails = true
 figures = ["total_um2"]
+
+# Gate-netlist converter of the synthesized sequencer, on a small netlist
+# written in the form that Yosys writes
+[[case]]
+script = "gates_case.py"
+args = ["known"]
+expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["missing"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["garbled"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["missing_pin"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["unlisted"]
+fails = true
+figures = ["gates_lines_differ"]
