@@ -299,3 +299,46 @@ The cosimulation wrapper now passes qfg_rst out inverted, and benches/sequencer.
 ## QFG nodes of the extracted integ_a2 without their names
 
 The qfg, refresh, startup, startup_slow and supply benches probe each integrator's QFG nodes by name (xba.xi2.qfga, xba.xi2.qfgb). The first extraction of integ_a2 named them after Magic's coordinates (net_28_65_40_02 and net_45_3_42_05), because the sign-off's renaming left some symmetric nets with Magic's names, so these benches gave no value on the configuration that simulates the drawn cell. The layout script now puts a plain label (not a port) on each QFG net, and the benches probe the extracted nodes. The figures of those five benches in the table of benches after the change above were run with --schematic, before the labels.
+
+## Output common mode on slow power-on ramps: a supply level on bias_ok
+
+On power-on ramps slower than the ramp detector sees, bias_ok rose once the tails carried their current, near 0.6 to 0.9 V, and ready followed it. The QFG nodes met their row, but the CMFB could not hold the output common mode at that supply. The startup_slow bench on the 100 us ramp gave 74.1 mV at fast_hot and 24.1 mV at tt, and `make ramps` gave 74.3 and 33.0 mV on the 300 us ramp, against 25 mV.
+
+We first measured how much supply the CMFB needs. The 100 us ramp was rerun with the waveforms written out (a trial copy of the startup_slow deck, not kept, schematic with integ_a2 extracted, before the change). The worst output common-mode error from the moment the supply passed a given level to the end of the run was:
+
+| supply passed | tt | fast_hot |
+|---|---|---|
+| 0.70 V | 25.7 mV | 67.6 mV |
+| 0.75 V | 16.1 mV | 48.2 mV |
+| 0.80 V | 8.4 mV | 26.4 mV |
+| 0.85 V | 8.4 mV | 10.0 mV |
+
+From 0.85 V on the error is the settled one at both corners. The level must therefore lie above about 0.85 V at fast_hot and below 1.14 V, less a margin for mismatch and ripple, at slow process and any temperature.
+
+The bias block now holds bias_ok low until 3/7 of vdd, from a divider of seven equal rhigh segments (about 1 uA), exceeds the VGS of a 2u/20u nMOS that a 0.9 uA copy of the reference feeds. That nMOS runs near its zero-temperature-coefficient current, so the level moves with the process and hardly with temperature. The divider's ratio is set by matched segments and does not follow the resistor corner. A pMOS switch on enb at the top of the divider opens in power-down, and an open switch reads as a low supply. The ramp detector stays, since the supply can keep rising well past any level. Levels from a dc sweep of the bias block alone (trial deck, schematic, trim 100):
+
+| process, temperature | level |
+|---|---|
+| ss, -40 C (slow_cold) | 1.031 V |
+| ss, 85 C | 1.039 V |
+| tt, -40 / 27 / 85 C | 0.963 / 0.965 / 0.967 V |
+| ff, -40 C | 0.895 V |
+| ff, 85 C (fast_hot) | 0.897 V |
+
+With 10 mismatch seeds (the same dc sweep through `signoff sim --samples 10`) the level spans 1.018 to 1.042 V at slow_cold (sigma 6.7 mV), 0.954 to 0.974 V at tt (sigma 5.9 mV) and 0.887 to 0.907 V at fast_hot (sigma 5.6 mV). The highest sample lies 93 mV below the lowest supply of the supply bench at slow_cold (1.14 V less 5 mV of ripple).
+
+Attempts, each judged by the same dc sweep:
+
+- Divider of 3/7 with its switch at the bottom, on en: 0.955 V at tt, 1.023 V at slow_cold and 0.881 V at fast_hot. Dropped, because an open bottom switch leaves the tap at vdd and reads as a supply that is up.
+- Divider of 5/12 with the switch at the top: 0.995 V at tt, 1.065 V at slow_cold, 0.925 V at fast_hot and 1.071 V with ss at 85 C. Dropped, because ss at 85 C would keep only 69 mV from the lowest supply before mismatch, while fast_hot had more room than it needs.
+- Divider of 3/7 with the switch at the top, kept.
+
+| startup_slow, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 100 us ramp, tt | 0.983 V | 0.63 mV | 7.9 mV |
+| 100 us ramp, slow_cold | 1.049 V | 0.96 mV | 5.7 mV |
+| 100 us ramp, fast_hot | 0.917 V | 0.86 mV | 10.0 mV |
+| 300 us ramp, tt (make ramps target, run once) | 0.971 V | 0.54 mV | 7.7 mV |
+| 300 us ramp, fast_hot (make ramps target, run once) | 0.903 V | 0.57 mV | 9.8 mV |
+
+Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 10 to 20 mV above the dc level, because the tap lags the supply.
