@@ -77,7 +77,7 @@ $(GATES_SPICE): $(GATES_V) tools/gates_to_spice.py signoff/essgmf.toml
 CROSSINGS := slow_cold:-40 fast_hot_low:85 slow_fastrc_cold:-40 slow_fastrc_hot:85 \
              fast_slowrc_cold:-40 fast_slowrc_hot:85
 
-crossings: rtl layout
+crossings: rtl layout gates
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
 	  run="$(SIGNOFF) sim crossings/crossings.toml --corner $$corner --samples 0"; \

@@ -342,3 +342,30 @@ Attempts, each judged by the same dc sweep:
 | 300 us ramp, fast_hot (make ramps target, run once) | 0.903 V | 0.57 mV | 9.8 mV |
 
 Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 10 to 20 mV above the dc level, because the tap lags the supply.
+
+## Power-down current with the synthesized sequencer
+
+`make gates` synthesizes rtl/essgmf_seq.sv with Yosys onto the kit's standard cells at the typical Liberty (106 cells, 23 of them flip-flops, 1985 um2 by the Liberty's areas) and writes build/seq/essgmf_seq.sp, a subcircuit of the kit's transistor cells, with tools/gates_to_spice.py. The netlist is not placed or routed, so it carries no wire loads. The cells it uses are listed in signoff/essgmf.toml as kit cells, and the converter stops if the synthesis picks a cell that is not listed. The pd bench now holds this subcircuit with its clock running and en low, so qfg_rst comes from the sequencer's own reset state through the IP's drivers, and a 0 V source in its supply gives its share of the vdd pin.
+
+| pd bench, schematic with integ_a2 extracted | before (qfg_rst from a source, bias without the supply level) | with the synthesized sequencer | of which the sequencer |
+|---|---|---|---|
+| tt | 0.013 uA | 0.230 uA | 0.216 uA |
+| slow_cold | 0.00016 uA | 0.181 uA | 0.181 uA |
+| fast_hot | 0.416 uA | **1.576 uA** | 1.150 uA |
+
+The row (1 uA) is missed at fast_hot. With the clock stopped the sequencer still drew 0.832 uA there (a trial copy of the pd deck with the clock source at 0 V, not kept), so 0.83 uA is the leakage of its 106 cells at ff, 85 C and 1.32 V, and 0.32 uA is the clock gate's own clock buffers toggling at 16 MHz. The architecture's budget of 0.2 uA for the logic does not hold for the kit's cells at fast_hot, and stopping the clock ahead of the clock gate would not be enough on its own.
+
+A power switch on the sequencer's supply would meet the row. In a trial (a 4u/0.13u pMOS from vdd, gated by a kit inverter on en, with 1 pF of MIM on the switched supply, pd deck copy not kept) the pd bench gave 0.441 uA at fast_hot, 0.015 uA of it through the switch. In that trial qfg_rst collapsed to 0 V in power-down, so the QFG switches opened, which the IP must not allow. The switch therefore needs qfg_rst held high and ready held low while en is low, for example by gating the IP's qfg_rst drivers with enb, and both belong to the RTL or the top level rather than to the bias. It was not built, and pd_current is listed in signoff/pending with these figures.
+
+The pd bench now averages from 2 to 4 us (32 clock periods), because the kit's cells take about 15 minutes for the former 10 us at slow_cold. The average over 5 to 10 us at fast_hot was 1.578 uA, against 1.576 uA over 2 to 4 us.
+
+## Supply power with the sequencer running
+
+The power bench was meant to hold the same subcircuit with en high and average the supply over four refresh periods of 24 clocks after ready. ngspice stops with "timestep too small" at a node of the flip-flops soon after the sequencer leaves reset. On the synthesized sequencer alone at tt (a trial deck with en and bias_ok from sources, not kept):
+
+- trapezoidal integration stopped at 2.13 us, 0.13 us after the release,
+- gear stopped at 1.03 us, and gear with maxord=2 at the same point,
+- trapezoidal with reltol=1e-4 passed ready at 2.25 us and stopped at 3.19 us,
+- gear with reltol=1e-4 passed ready at 2.25 us and stopped before 4 us, after about 4 minutes of run time.
+
+The power bench therefore still runs without the sequencer, and the clock power is not in the power row. The row has 57 uW of margin at tt (212.96 uW, power bench, schematic with integ_a2 extracted), and the architecture's estimate for the sequencer is about 0.5 uA per flip-flop at 16 MHz by the kit's Liberty, about 14 uW for 23 flip-flops. This part stays listed in signoff/pending.
