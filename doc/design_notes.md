@@ -343,6 +343,25 @@ Attempts, each judged by the same dc sweep:
 
 Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 10 to 20 mV above the dc level, because the tap lags the supply.
 
+The supply bench at slow_cold with 10 mismatch seeds (`signoff sim --samples 10`), where the supply comes closest to the level, kept bias_ok and ready high in every sample, with ready 1.82 to 1.88 us after enable and every QFG node within 6.95 mV of vqb.
+
+Benches that the bias feeds at start-up, rerun at tt, slow_cold and fast_hot with `signoff sim`, schematic with integ_a2 extracted:
+
+| row, worst point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake_release / wake_ready | 1.44 / 1.69 us | 1.57 / 1.82 us | 1.38 / 1.63 us |
+| wake_cm_at_ready / wake_amplitude_at_ready | 0.24 mV / 0.007 dB | 0.31 mV / 0.015 dB | 0.19 mV / 0.003 dB |
+| startup / startup_qfg / startup_ready | 7.63 mV / 0.0001 mV / 13.19 us | 5.38 mV / 0.00003 mV / 12.94 us | 9.66 mV / 0.0002 mV / 13.44 us |
+| startup_slow_qfg / startup_slow_cm (50 us ramp, RC rise) | 0.54 / 7.73 mV | 0.50 / 5.49 mV | 0.55 / 9.77 mV |
+| startup_slow_long_qfg / startup_slow_long_cm (100 us ramp) | 0.63 / 7.91 mV | 0.96 / 5.70 mV | 0.86 / 10.00 mV |
+| supply_bias_ok / supply_ready / supply_qfg | 0 / 0 / 5.28 mV | 0 / 0 / 6.89 mV | 0 / 0 / 4.33 mV |
+| function / function_ready | 62.84 dB / 1.69 us | 65.05 dB / 1.82 us | 60.36 dB / 1.63 us |
+| qfg_hold / qfg_hold_mismatch | 0.65 / 0.49 mV | 0.67 / 0.78 mV | 0.57 / 0.55 mV |
+| power | 212.96 uW | 183.91 uW | 252.30 uW |
+| gm_cell margins and integrator_gain | as before | as before | as before |
+
+The level costs the wake 60 ns at tt and 130 ns at slow_cold (1.38 and 1.44 us to the release before), while the divider's tap settles after enable. The divider and the comparator draw about 2 uA, which shows as 2.1 uW at tt in the power row. The gm_cell bench gave the same margins and gain as in the table of benches after the replica change, since the bias's replicas did not change.
+
 ## Power-down current with the synthesized sequencer
 
 `make gates` synthesizes rtl/essgmf_seq.sv with Yosys onto the kit's standard cells at the typical Liberty (106 cells, 23 of them flip-flops, 1985 um2 by the Liberty's areas) and writes build/seq/essgmf_seq.sp, a subcircuit of the kit's transistor cells, with tools/gates_to_spice.py. The netlist is not placed or routed, so it carries no wire loads. The cells it uses are listed in signoff/essgmf.toml as kit cells, and the converter stops if the synthesis picks a cell that is not listed. The pd bench now holds this subcircuit with its clock running and en low, so qfg_rst comes from the sequencer's own reset state through the IP's drivers, and a 0 V source in its supply gives its share of the vdd pin.
