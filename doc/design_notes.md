@@ -385,6 +385,7 @@ The power bench was meant to hold the same subcircuit with en high and average t
 - trapezoidal integration stopped at 2.13 us, 0.13 us after the release,
 - gear stopped at 1.03 us, and gear with maxord=2 at the same point,
 - trapezoidal with reltol=1e-4 passed ready at 2.25 us and stopped at 3.19 us,
-- gear with reltol=1e-4 passed ready at 2.25 us and stopped before 4 us, after about 4 minutes of run time.
+- gear with reltol=1e-4 passed ready at 2.25 us and stopped before 4 us, after about 4 minutes of run time,
+- KLU had not reached 12 us after 10 minutes and was stopped.
 
-The power bench therefore still runs without the sequencer, and the clock power is not in the power row. The row has 57 uW of margin at tt (212.96 uW, power bench, schematic with integ_a2 extracted), and the architecture's estimate for the sequencer is about 0.5 uA per flip-flop at 16 MHz by the kit's Liberty, about 14 uW for 23 flip-flops. This part stays listed in signoff/pending.
+The power bench therefore still runs without the sequencer, and the clock power is not in the power row. In the trapezoidal run with reltol=1e-4 the sequencer drew 10.1 uA on average over the 12 clock periods from 2.31 to 3.06 us, after ready, which is 12.1 uW at 1.2 V. That window is shorter than a refresh period, so the figure is only a guide. Added to the power bench's 212.96 uW at tt (schematic with integ_a2 extracted) it gives about 225 uW against 270 uW. This part stays listed in signoff/pending.
