@@ -341,7 +341,7 @@ Attempts, each judged by the same dc sweep:
 | 300 us ramp, tt (make ramps target, run once) | 0.971 V | 0.54 mV | 7.7 mV |
 | 300 us ramp, fast_hot (make ramps target, run once) | 0.903 V | 0.57 mV | 9.8 mV |
 
-Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 6 to 20 mV above the dc level, because the tap lags the supply and ready follows bias_ok by 22 clocks.
+Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 6 to 20 mV above the dc level, because the release follows bias_ok by 20 clocks and the tap lags the supply.
 
 The supply bench at slow_cold with 10 mismatch seeds (`signoff sim --samples 10`), where the supply comes closest to the level, kept bias_ok and ready high in every sample, with ready 1.82 to 1.88 us after enable and every QFG node within 6.95 mV of vqb.
 
