@@ -374,7 +374,7 @@ The level costs the wake 60 ns at tt and 130 ns at slow_cold (1.38 and 1.44 us t
 
 The row (1 uA) is missed at fast_hot. With the clock stopped the sequencer still drew 0.832 uA there (a trial copy of the pd deck with the clock source at 0 V, not kept), so 0.83 uA is the leakage of its 106 cells at ff, 85 C and 1.32 V, and 0.32 uA is the clock gate's own clock buffers toggling at 16 MHz. The architecture's budget of 0.2 uA for the logic does not hold for the kit's cells at fast_hot, and stopping the clock ahead of the clock gate would not be enough on its own.
 
-A power switch on the sequencer's supply would meet the row. In a trial (a 4u/0.13u pMOS from vdd, gated by a kit inverter on en, with 1 pF of MIM on the switched supply, pd deck copy not kept) the pd bench gave 0.441 uA at fast_hot, 0.015 uA of it through the switch. In that trial qfg_rst collapsed to 0 V in power-down, so the QFG switches opened, which the IP must not allow. The switch therefore needs qfg_rst held high and ready held low while en is low, for example by gating the IP's qfg_rst drivers with enb, and both belong to the RTL or the top level rather than to the bias. It was not built, and pd_current is listed in signoff/pending with these figures.
+A power switch on the sequencer's supply would meet the row. In a trial (a 4u/0.13u pMOS from vdd, gated by a kit inverter on en, with 1 pF of MIM on the switched supply, pd deck copy not kept) the pd bench gave 0.441 uA at fast_hot, 0.015 uA of it through the switch. In that trial qfg_rst collapsed to 0 V in power-down, so the QFG switches opened, which the IP must not allow. A second trial also replaced the IP's qfg_rst drivers with a kit or2 and nor2 that take enb (a trial copy of cells/essgmf.sp, pd deck from 2 to 4 us). It gave 0.442 uA at fast_hot, with rst at 1.32 V and rstb at 0 V throughout power-down, and ready at 6 mV. The switch and the changed drivers were not committed. The switch belongs beside the sequencer at the top level, where it has no cell yet, and the driver change would need every bench that holds the sequencer rerun. pd_current is listed in signoff/pending with these figures.
 
 The pd bench now averages from 2 to 4 us (32 clock periods), because the kit's cells take about 15 minutes for the former 10 us at slow_cold. The average over 5 to 10 us at fast_hot was 1.578 uA, against 1.576 uA over 2 to 4 us.
 
