@@ -5,9 +5,9 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps curves model-hd3 trim-sweep model-dr
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps curves model-hd3 trim-sweep model-dr gates
 
-all: rtl
+all: rtl gates
 
 # whole filter at tt: frequency response and the two-tone function bench
 sim: rtl layout
@@ -18,7 +18,7 @@ sim: rtl layout
 # included by them); the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl layout test
+check: rtl layout gates test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -80,6 +80,30 @@ model-dr: rtl layout
 	  $(SIGNOFF) sim $(RECORDS) model_dr --corner $$corner --out build/model-dr/$$corner || status=1; \
 	done; exit $$status
 
+# SEQUENCER AS KIT CELLS
+# Yosys onto the typical Liberty, then a SPICE subcircuit of the kit's
+# transistor cells for the pd and power benches
+KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+GATES_LIB   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATES_V     := build/seq/essgmf_seq.v
+GATES_SPICE := build/seq/essgmf_seq.sp
+
+gates: $(GATES_SPICE)
+
+$(GATES_V): rtl/essgmf_seq.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/seq/yosys.log -p "read_liberty -lib $(GATES_LIB); \
+	  read_verilog -sv rtl/essgmf_seq.sv; hierarchy -check -top essgmf_seq; \
+	  synth -top essgmf_seq -flatten; dfflibmap -liberty $(GATES_LIB); \
+	  abc -liberty $(GATES_LIB); hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  splitnets -ports; opt_clean -purge; check -assert; \
+	  tee -o build/seq/stat.txt stat -liberty $(GATES_LIB); \
+	  write_verilog -noattr -noexpr -nohex -nodec $@"
+
+$(GATES_SPICE): $(GATES_V) tools/gates_to_spice.py signoff/essgmf.toml
+	$(PYTHON) tools/gates_to_spice.py $(GATES_V) $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ \
+	  --listed signoff/essgmf.toml
+
 # CROSSINGS
 # each block's shortest bench once at every crossing of crossings/crossings.toml,
 # at trim 100, the input at vcm and the crossing's own temperature; outside CI,
@@ -87,7 +111,7 @@ model-dr: rtl layout
 CROSSINGS := slow_cold:-40 fast_hot_low:85 slow_fastrc_cold:-40 slow_fastrc_hot:85 \
              fast_slowrc_cold:-40 fast_slowrc_hot:85
 
-crossings: rtl layout
+crossings: rtl layout gates
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
 	  run="$(SIGNOFF) sim crossings/crossings.toml --corner $$corner --samples 0"; \

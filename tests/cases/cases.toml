@@ -349,3 +349,34 @@ script = "model_fit_case.py"
 args = ["tb_missing"]
 fails = true
 figures = ["tb_missing_gain"]
+
+# Gate-netlist converter of the synthesized sequencer, on a small netlist
+# written in the form that Yosys writes
+[[case]]
+script = "gates_case.py"
+args = ["known"]
+expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["missing"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["garbled"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["missing_pin"]
+fails = true
+figures = ["gates_lines_differ"]
+
+[[case]]
+script = "gates_case.py"
+args = ["unlisted"]
+fails = true
+figures = ["gates_lines_differ"]

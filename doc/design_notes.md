@@ -311,3 +311,93 @@ The first wake deck timed the bias start-up by the moment the supply current rea
 ## Sequencer unknown after a power-on with en high
 
 The reset test (seq_reset) powers up sequencers with en high and bias_ok low from time zero. Where neither input had an event at time zero, qfg_rst and ready stayed unknown for the whole 20 us run in Icarus (unknown = 1341, all from that case, run by hand on the previous RTL). The enable was a continuous assignment, which settled at 0 before the synchroniser's process waited on its falling edge, so the synchroniser was never cleared and the counter never left its unknown state. The enable is now computed in an always_comb block, which the language runs once at time zero after every process has started, and seq_reset prints unknown = 0 (`signoff sim`, tt, RTL). The synthesized flip-flops clear on the level, so the netlist and the silicon were never affected, and the wake bench, which cosimulates the RTL, gave the same release at 1.378 us and ready at 1.628 us after the change (tt, schematic).
+
+## Output common mode on slow power-on ramps: a supply level on bias_ok
+
+On power-on ramps slower than the ramp detector sees, bias_ok rose once the tails carried their current, near 0.6 to 0.9 V, and ready followed it. The QFG nodes met their row, but the CMFB could not hold the output common mode at that supply. The startup_slow bench on the 100 us ramp gave 74.1 mV at fast_hot and 24.1 mV at tt, and `make ramps` gave 74.3 and 33.0 mV on the 300 us ramp, against 25 mV.
+
+We first measured how much supply the CMFB needs. The 100 us ramp was rerun with the waveforms written out (a trial copy of the startup_slow deck, not kept, schematic with integ_a2 extracted, before the change). The worst output common-mode error from the moment the supply passed a given level to the end of the run was:
+
+| supply passed | tt | fast_hot |
+|---|---|---|
+| 0.70 V | 25.7 mV | 67.6 mV |
+| 0.75 V | 16.1 mV | 48.2 mV |
+| 0.80 V | 8.4 mV | 26.4 mV |
+| 0.85 V | 8.4 mV | 10.0 mV |
+
+From 0.85 V on the error is the settled one at both corners. The level must therefore lie above about 0.85 V at fast_hot and below 1.14 V, less a margin for mismatch and ripple, at slow process and any temperature.
+
+The bias block now holds bias_ok low until 3/7 of vdd, from a divider of seven equal rhigh segments (about 1 uA), exceeds the VGS of a 2u/20u nMOS that a 0.9 uA copy of the reference feeds. That nMOS runs near its zero-temperature-coefficient current, so the level moves with the process and hardly with temperature. The divider's ratio is set by matched segments and does not follow the resistor corner. A pMOS switch on enb at the top of the divider opens in power-down, and an open switch reads as a low supply. The ramp detector stays, since the supply can keep rising well past any level. Levels from a dc sweep of the bias block alone (trial deck, schematic, trim 100):
+
+| process, temperature | level |
+|---|---|
+| ss, -40 C (slow_cold) | 1.031 V |
+| ss, 85 C | 1.039 V |
+| tt, -40 / 27 / 85 C | 0.963 / 0.965 / 0.967 V |
+| ff, -40 C | 0.895 V |
+| ff, 85 C (fast_hot) | 0.897 V |
+
+With 10 mismatch seeds (the same dc sweep through `signoff sim --samples 10`) the level spans 1.018 to 1.042 V at slow_cold (sigma 6.7 mV), 0.954 to 0.974 V at tt (sigma 5.9 mV) and 0.887 to 0.907 V at fast_hot (sigma 5.6 mV). The highest sample lies 93 mV below the lowest supply of the supply bench at slow_cold (1.14 V less 5 mV of ripple).
+
+Attempts, each judged by the same dc sweep:
+
+- Divider of 3/7 with its switch at the bottom, on en: 0.955 V at tt, 1.023 V at slow_cold and 0.881 V at fast_hot. Dropped, because an open bottom switch leaves the tap at vdd and reads as a supply that is up.
+- Divider of 5/12 with the switch at the top: 0.995 V at tt, 1.065 V at slow_cold, 0.925 V at fast_hot and 1.071 V with ss at 85 C. Dropped, because ss at 85 C would keep only 69 mV from the lowest supply before mismatch, while fast_hot had more room than it needs.
+- Divider of 3/7 with the switch at the top, kept.
+
+| startup_slow, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 100 us ramp, tt | 0.983 V | 0.63 mV | 7.9 mV |
+| 100 us ramp, slow_cold | 1.049 V | 0.96 mV | 5.7 mV |
+| 100 us ramp, fast_hot | 0.917 V | 0.86 mV | 10.0 mV |
+| 300 us ramp, tt (make ramps target, run once) | 0.971 V | 0.54 mV | 7.7 mV |
+| 300 us ramp, fast_hot (make ramps target, run once) | 0.903 V | 0.57 mV | 9.8 mV |
+
+Both rows that were listed for the output common mode on slow ramps (startup_slow_long_cm and slow_ramp_cm) are met and have left signoff/pending. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun. The release on a ramp comes 6 to 20 mV above the dc level, because the release follows bias_ok by 20 clocks and the tap lags the supply.
+
+The supply bench at slow_cold with 10 mismatch seeds (`signoff sim --samples 10`), where the supply comes closest to the level, kept bias_ok and ready high in every sample, with ready 1.82 to 1.88 us after enable and every QFG node within 6.95 mV of vqb.
+
+Benches that the bias feeds at start-up, rerun at tt, slow_cold and fast_hot with `signoff sim`, schematic with integ_a2 extracted:
+
+| row, worst point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake_release / wake_ready | 1.44 / 1.69 us | 1.57 / 1.82 us | 1.38 / 1.63 us |
+| wake_cm_at_ready / wake_amplitude_at_ready | 0.24 mV / 0.007 dB | 0.31 mV / 0.015 dB | 0.19 mV / 0.003 dB |
+| startup / startup_qfg / startup_ready | 7.63 mV / 0.0001 mV / 13.19 us | 5.38 mV / 0.00003 mV / 12.94 us | 9.66 mV / 0.0002 mV / 13.44 us |
+| startup_slow_qfg / startup_slow_cm (50 us ramp, RC rise) | 0.54 / 7.73 mV | 0.50 / 5.49 mV | 0.55 / 9.77 mV |
+| startup_slow_long_qfg / startup_slow_long_cm (100 us ramp) | 0.63 / 7.91 mV | 0.96 / 5.70 mV | 0.86 / 10.00 mV |
+| supply_bias_ok / supply_ready / supply_qfg | 0 / 0 / 5.28 mV | 0 / 0 / 6.89 mV | 0 / 0 / 4.33 mV |
+| function / function_ready | 62.84 dB / 1.69 us | 65.05 dB / 1.82 us | 60.36 dB / 1.63 us |
+| qfg_hold / qfg_hold_mismatch | 0.65 / 0.49 mV | 0.67 / 0.78 mV | 0.57 / 0.55 mV |
+| power | 212.96 uW | 183.91 uW | 252.30 uW |
+| gm_cell margins and integrator_gain | as before | as before | as before |
+
+The level costs the wake 60 ns at tt and 130 ns at slow_cold (1.38 and 1.44 us to the release before), while the divider's tap settles after enable. The divider and the comparator draw about 2 uA, which shows as 2.1 uW at tt in the power row. The gm_cell bench gave the same margins and gain as in the table of benches after the replica change, since the bias's replicas did not change.
+
+## Power-down current with the synthesized sequencer
+
+`make gates` synthesizes rtl/essgmf_seq.sv with Yosys onto the kit's standard cells at the typical Liberty (106 cells, 23 of them flip-flops, 1985 um2 by the Liberty's areas) and writes build/seq/essgmf_seq.sp, a subcircuit of the kit's transistor cells, with tools/gates_to_spice.py. The netlist is not placed or routed, so it carries no wire loads. The cells it uses are listed in signoff/essgmf.toml as kit cells, and the converter stops if the synthesis picks a cell that is not listed. The pd bench now holds this subcircuit with its clock running and en low, so qfg_rst comes from the sequencer's own reset state through the IP's drivers, and a 0 V source in its supply gives its share of the vdd pin.
+
+| pd bench, schematic with integ_a2 extracted | before (qfg_rst from a source, bias without the supply level) | with the synthesized sequencer | of which the sequencer |
+|---|---|---|---|
+| tt | 0.013 uA | 0.230 uA | 0.216 uA |
+| slow_cold | 0.00016 uA | 0.181 uA | 0.181 uA |
+| fast_hot | 0.416 uA | **1.576 uA** | 1.150 uA |
+
+The row (1 uA) is missed at fast_hot. With the clock stopped the sequencer still drew 0.832 uA there (a trial copy of the pd deck with the clock source at 0 V, not kept), so 0.83 uA is the leakage of its 106 cells at ff, 85 C and 1.32 V, and 0.32 uA is the clock gate's own clock buffers toggling at 16 MHz. The architecture's budget of 0.2 uA for the logic does not hold for the kit's cells at fast_hot, and stopping the clock ahead of the clock gate would not be enough on its own.
+
+A power switch on the sequencer's supply would meet the row. In a trial (a 4u/0.13u pMOS from vdd, gated by a kit inverter on en, with 1 pF of MIM on the switched supply, pd deck copy not kept) the pd bench gave 0.441 uA at fast_hot, 0.015 uA of it through the switch. In that trial qfg_rst collapsed to 0 V in power-down, so the QFG switches opened, which the IP must not allow. A second trial also replaced the IP's qfg_rst drivers with a kit or2 and nor2 that take enb (a trial copy of cells/essgmf.sp, pd deck from 2 to 4 us). It gave 0.442 uA at fast_hot, with rst at 1.32 V and rstb at 0 V throughout power-down, and ready at 6 mV. The switch and the changed drivers were not committed. The switch belongs beside the sequencer at the top level, where it has no cell yet, and the driver change would need every bench that holds the sequencer rerun. pd_current is listed in signoff/pending with these figures.
+
+The pd bench now averages from 2 to 4 us (32 clock periods), because the kit's cells take about 15 minutes for the former 10 us at slow_cold. The average over 5 to 10 us at fast_hot was 1.578 uA, against 1.576 uA over 2 to 4 us.
+
+## Supply power with the sequencer running
+
+The power bench was meant to hold the same subcircuit with en high and average the supply over four refresh periods of 24 clocks after ready. ngspice stops with "timestep too small" at a node of the flip-flops soon after the sequencer leaves reset. On the synthesized sequencer alone at tt (a trial deck with en and bias_ok from sources, not kept):
+
+- trapezoidal integration stopped at 2.13 us, 0.13 us after the release,
+- gear stopped at 1.03 us, and gear with maxord=2 at the same point,
+- trapezoidal with reltol=1e-4 passed ready at 2.25 us and stopped at 3.19 us,
+- gear with reltol=1e-4 passed ready at 2.25 us and stopped before 4 us, after about 4 minutes of run time,
+- KLU had not reached 12 us after 10 minutes and was stopped.
+
+The power bench therefore still runs without the sequencer, and the clock power is not in the power row. In the trapezoidal run with reltol=1e-4 the sequencer drew 10.1 uA on average over the 12 clock periods from 2.31 to 3.06 us, after ready, which is 12.1 uW at 1.2 V. That window is shorter than a refresh period, so the figure is only a guide. Added to the power bench's 212.96 uW at tt (schematic with integ_a2 extracted) it gives about 225 uW against 270 uW. This part stays listed in signoff/pending.
