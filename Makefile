@@ -50,6 +50,9 @@ curves: rtl layout
 	  $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/curves/wake-$$corner || status=1; \
 	done; \
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/curves/noise-tt || status=1; \
+	for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/curves/model-hd3-$$corner || status=1; \
+	done; \
 	exit $$status
 	$(PYTHON) doc/plots/plot_curves.py build/curves doc/plots
 
