@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), and by the corner, crossing and layout runs since (rows 17 to 21), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
+Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), and by the model, the sequencer's benches and the synthesized sequencer (rows 22 to 27), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Power-on with en high. en is the sequencer's only reset, so its flip-flops can start with qfg_rst low and ready high, or release while vqb is still far from its final value.
      - Serious
      - The bias raises bias_ok once the tails carry 75 to 80% of their current and the supply has stopped rising (a supply-ramp detector, added when the startup bench showed the tails at 80% on a 0.6 V supply and the nodes released 160 mV off). The sequencer's asynchronous reset is !(en & bias_ok) and it counts from bias_ok.
-     - startup bench at every corner: startup, startup_qfg (every QFG node within 10 mV of vqb at 20 us) and startup_ready rows. The Icarus reset test is not built yet (pending).
+     - startup bench at every corner: startup, startup_qfg (every QFG node within 10 mV of vqb at 20 us) and startup_ready rows; seq_reset (Icarus, from power-on with en high and from en toggling, unknown = 0) and seq_tb rows.
    * - 2
      - Gate tunnelling, not vqb, sets a released QFG node's DC, so the QFG shift drifts and an .op with the switches open starts from a leaked point.
      - Serious
@@ -90,13 +90,13 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 16
      - The power row leaves out the sequencer's 16 MHz clock power.
      - Minor
-     - None yet. It comes with the synthesized sequencer in the power and power-down benches.
-     - Pending (pd_synthesized_sequencer).
+     - The sequencer is synthesized onto the kit's cells (make gates) and its transistor netlist is in the pd bench with the clock running. The power bench cannot hold it yet, because ngspice stops with "timestep too small" in the kit flip-flops once they toggle.
+     - pd_current row at every corner; pending (power_synthesized_sequencer) for the power row.
    * - 17
      - A power-on ramp slower than the detector (100 us) raises bias_ok and ready with the supply near 0.7 V. The QFG nodes stay within 4 mV of vqb, but the output common mode is up to 74 mV off vcm at fast_hot until the supply is up, with ready high.
      - Serious
-     - Not fixed. ready follows bias_ok, which has no supply-level condition. A headroom comparator tried on a copy of the vqb replica tripped at 0.57 V, too low. A comparator on a stack that needs more headroom than the gm_cell is the likely fix.
-     - startup_slow_long_cm row at every corner, pending with its figure.
+     - bias_ok is held low until 3/7 of vdd, from a divider of matched rhigh segments, exceeds the VGS of an nMOS near its zero-temperature-coefficient current: 0.90 V at fast_hot, 0.96 V at tt, 1.03 V at slow_cold. The release on a 100 us ramp now comes at 0.92 to 1.05 V.
+     - startup_slow_long_qfg and startup_slow_long_cm rows at every corner (10.0 mV worst, fast_hot); bias_ok_supply_level row; ``make ramps`` at 300 us, tt and fast_hot (9.8 mV), recorded in the design notes.
    * - 18
      - At slow MOS, fast passives, 85 C and 1.14 V the tail, M1 and M2 have 12 mV of margin between them, and M2 is 46 mV short.
      - Serious
@@ -117,3 +117,33 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Minor
      - A switch at the foot of the sink opens in power-down.
      - pd_current row (0.416 uA at fast_hot).
+   * - 22
+     - A sequencer powered up in Icarus with en high and bias_ok already low, with no event on either at time zero, never cleared its synchroniser, so qfg_rst and ready stayed unknown (1341 unknown samples in the reset test).
+     - Minor
+     - The gate enable is computed in an always_comb block, which runs once at time zero. The synthesized flip-flops clear on the level, so the netlist was never affected.
+     - seq_reset row (unknown = 0, three outputs read).
+   * - 23
+     - A falling supply did not take bias_ok away. With the filter running, bias_ok stayed high down to 0.49 V at tt (0.39 V at fast_hot), while the output common mode was 160 mV low at 0.65 V, so ready survived a brown-out.
+     - Serious
+     - The supply level of row 17 also drops bias_ok on a falling supply, which resets the sequencer, ties the QFG gates and lowers ready.
+     - bias_ok_supply_level row at every corner (the model bench's wake deck, 0.893 to 1.024 V).
+   * - 24
+     - With the synthesized sequencer counted, the power-down current at fast_hot is 1.576 uA against 1 uA: 0.83 uA is leakage of the sequencer's 106 kit cells and 0.32 uA its clock gate toggling.
+     - Serious
+     - See the design notes for the power switch on the sequencer's supply.
+     - pd_current row at every corner.
+   * - 25
+     - The model bench first carried its own copies of the wire loads, so an edit of a wire load would have moved the transistors and not the model.
+     - Minor
+     - The bench reads the wire loads from the biquad and core cells.
+     - model_f3db row at every corner; the model bench's own tests.
+   * - 26
+     - The trim moves the -3 dB frequency by -6.8 to +4.4% of code 100 at tt, wider than the +/- 3% of the plan's budget.
+     - Minor
+     - None needed. The specification sets no limit on the trim's reach, and the datasheet gives the measured reach at every corner.
+     - ``make trim-sweep`` (model and extracted, every code and corner), recorded in doc/model.md.
+   * - 27
+     - The plan's table of modes has bias_ok at 0.6 us and ready 48 counts after the synchroniser. The circuit raises bias_ok about 0.2 us after enable at tt (model bench) and the RTL raises ready 22 counts after it.
+     - Minor
+     - The project's own documents (doc/sequencer.md and the datasheet) give the RTL's counts and the measured times.
+     - wake_release and wake_ready rows; seq_tb.
