@@ -61,21 +61,21 @@ xrv vs vss vss rppd w=0.5u l=20u
 
 * VQB REPLICA
 * Three gm_cell loads in parallel, with their gate shifted by the drop on xrq, so vqb
-* sits 0.22 to 0.24 V below the loads' common-mode gate over process, temperature and
-* trim. The replica carries about 21 uA, because vqb charges the eight QFG nodes
-* (5 pF) until release: at one load's current it was still 6 mV from its final value
-* 1.4 us after enable.
+* sits 0.17 to 0.18 V below the loads' common-mode gate over process and temperature
+* (trim 100, gm_cell bench operating point). The replica carries about 21 uA, because
+* vqb charges the eight QFG nodes (5 pF) until release: at one load's current it was
+* still 6 mV from its final value 1.4 us after enable.
 * - Three loads for about 3.5 loads' current, so their extra overdrive raises the
 *   shift at hot, where M1 needs it, and lowers it at cold, where M2 does.
 * - The sink is mostly an untrimmed copy of the reference with one tail's copy beside
 *   it, so the shift grows only a little with the trim code. With the whole sink on
 *   vbn the shift grew with the tail current, and M2 was -3.4 mV short at slow_cold,
 *   trim 111, while M1 was -3.1 mV short at fast_hot with 1.14 V, trim 000.
-* xrq balances M1 at fast_hot with 1.14 V, trim 111, against M2 at the same point
-* (gm_cell bench).
-xm1r xr cmir vdd vdd sg13_lv_pmos w=24u l=2u ng=6
-xm2r cmir vqb xr vdd sg13_lv_pmos w=12u l=0.5u ng=3
-xrq cmir vqb vss rppd w=2u l=80u
+* xrq balances M1 against M2 with slow MOS, fast passives, 85 C and 1.14 V at trim 111,
+* where the two have the least margin between them (gm_cell bench).
+xm1r xr cmir vdd vdd sg13_lv_pmos w=48u l=2u ng=6
+xm2r cmir vqb xr vdd sg13_lv_pmos w=33u l=0.18u ng=3
+xrq cmir vqb vss rppd w=2u l=62u
 * The sink is cascoded, since the QFG nodes follow the supply through C_2 and cmi
 * while an uncascoded sink let vqb follow it by only 0.83 (a 50 mV step left every
 * node 8 mV off in a trial wake-bench run with the step, tt).

@@ -23,12 +23,15 @@ xtp sp vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
 xtn sn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
 
 * SELF-CASCODE LOADS
-* M1 sets the current from cmi, L = 2u for output resistance
-xm1p xp cmi vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xm1n xn cmi vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-* M2 is the QFG device. 2 um2 of gate each keeps the tunnelling drift under 0.1 mV/us
-xm2p outp qfg xp vdd sg13_lv_pmos w=4u l=0.5u
-xm2n outn qfg xn vdd sg13_lv_pmos w=4u l=0.5u
+* M1 sets the current from cmi, L = 2u for output resistance. At 8 um wide the two
+* loads needed 0.41 V with slow MOS, 85 C and 1.14 V, where 0.37 V is left above the
+* output, so M1 is 16 um wide for a lower saturation voltage.
+xm1p xp cmi vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xm1n xn cmi vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+* M2 is the QFG device. 2 um2 of gate each keeps the tunnelling drift under 0.1 mV/us.
+* The short gate lowers its VSG and saturation voltage at that area.
+xm2p outp qfg xp vdd sg13_lv_pmos w=11u l=0.18u
+xm2n outn qfg xn vdd sg13_lv_pmos w=11u l=0.18u
 
 * QFG NODE
 * C_2 couples cmi to both M2 gates, C_T about 0.65 pF with the gates and the switch

@@ -5,15 +5,15 @@
 set gm(upper)   {4 1}       ;# xinpu, xinnu: 8u, two fingers a side
 set gm(lower)   {1.5 1.5}   ;# xinpl, xinnl
 set gm(tail)    {8 2}       ;# xtp, xtn: 16u ng=2, two fingers a side
-set gm(m1)      {4 2}       ;# xm1p, xm1n: 8u ng=2, two fingers a side
-set gm(m2)      {4 0.5}     ;# xm2p, xm2n
+set gm(m1)      {8 2}       ;# xm1p, xm1n: 16u ng=2, two fingers a side
+set gm(m2)      {11 0.18}   ;# xm2p, xm2n
 set gm(cut)     {0.3 1}     ;# xcut
 set gm(rdeg)    {0.5 50.8}  ;# xrdeg, rppd
 set gm(c2)      20          ;# xc2, cap_cmim side
 # cmfb (cells/cmfb.sp)
 set cm(pair)    {3 2}       ;# xap, xar, xbp, xbr
 set cm(tail)    {8 2}       ;# xta, xtb
-set cm(diode)   {4 2}       ;# xd, xdd
+set cm(diode)   {8 2}       ;# xd, xdd
 set cm(cf)      13.9        ;# xcfp, xcfn, cap_cmim side
 # qfg_switch (cells/qfg_switch.sp)
 set sw(main)    {0.3 0.13}  ;# xsn, xsp
@@ -181,12 +181,29 @@ proc drop {name t net bandname {lift 0}} {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
         rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + $away}]
         via 1 $x $y h v
+    } elseif {$t eq "J"} {
+        via 1 $x $y h v
     } else {
         via 1 $x $y v v
     }
     rect m2 [expr {$x - 0.105}] $y [expr {$x + 0.105}] $yt
     via 2 $x $yt v h
     mark $bandname $net $x
+}
+
+# The gate of a short device is only 0.28 um from its source and drain, too
+# close for a drop beside theirs, so its contact is carried on Metal1 past
+# the channel's end to above terminal T, where it takes a via (term J).
+# dir is 1 for a gate contact at the top and -1 at the bottom.
+proc jog {name t dir} {
+    global term
+    lassign $term($name,G) xg yg
+    set xt [lindex $term($name,$t) 0]
+    set yj [expr {$yg + 0.405 * $dir}]
+    rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.105 * $dir}] [expr {$xg + 0.15}] [expr {$yj + 0.105 * $dir}]
+    rect m1 [expr {min($xg, $xt) - 0.15}] [expr {$yj - 0.105}] [expr {max($xg, $xt) + 0.15}] [expr {$yj + 0.105}]
+    via 1 $xt $yj h v
+    set term($name,J) [list $xt $yj]
 }
 
 # a point on Metal4 (a capacitor tab's via) to NET in BAND
@@ -427,8 +444,14 @@ proc gm_block {p x inp inn qfg side} {
     drop ${p}_m2p S ${p}_xp C_hi
     drop ${p}_m2n D outn C_lo
     drop ${p}_m2n S ${p}_xn C_hi
-    foreach f {m2p m2n} { drop ${p}_$f G $qfg C_hi }
-    foreach f {d2a d2b} { foreach t {D G S} { drop ${p}_$f $t vdd C_lo } }
+    foreach f {m2p m2n} {
+        jog ${p}_$f D 1
+        drop ${p}_$f J $qfg C_hi
+    }
+    foreach f {d2a d2b} {
+        jog ${p}_$f S -1
+        foreach t {D S} { drop ${p}_$f $t vdd C_lo }
+    }
     drop ${p}_cut D $qfg C_hi 0.6
     drop ${p}_cut G vdd C_hi
     drop ${p}_cut S vqb C_hi 0.6
