@@ -311,3 +311,100 @@ The first wake deck timed the bias start-up by the moment the supply current rea
 ## Sequencer unknown after a power-on with en high
 
 The reset test (seq_reset) powers up sequencers with en high and bias_ok low from time zero. Where neither input had an event at time zero, qfg_rst and ready stayed unknown for the whole 20 us run in Icarus (unknown = 1341, all from that case, run by hand on the previous RTL). The enable was a continuous assignment, which settled at 0 before the synchroniser's process waited on its falling edge, so the synchroniser was never cleared and the counter never left its unknown state. The enable is now computed in an always_comb block, which the language runs once at time zero after every process has started, and seq_reset prints unknown = 0 (`signoff sim`, tt, RTL). The synthesized flip-flops clear on the level, so the netlist and the silicon were never affected, and the wake bench, which cosimulates the RTL, gave the same release at 1.378 us and ready at 1.628 us after the change (tt, schematic).
+
+## Load headroom at slow MOS, fast passives, 85 C and 1.14 V
+
+The crossings run gave M2 -46.1 mV at this crossing with trim 100 and the input at vcm (gm_cell bench, schematic). Over the bench's sweep of trim and input common mode the worst was M2 -51.8 mV and M1 -6.8 mV, both at trim 111. We made three attempts, recorded below, and kept the third.
+
+### Budget
+
+The gm_cell bench's operating point at the crossing (trim 100, input at vcm, schematic) gives:
+
+| quantity | value |
+|---|---|
+| vcm | 0.721 V |
+| output at the swing peak (outp) | 0.771 V |
+| left above it for M1 and M2 | 0.369 V |
+| M1 VSDsat (VSG 0.565 V, threshold 0.360 V) | 0.220 V |
+| M2 VSDsat (threshold 0.413 V with body effect) | 0.192 V |
+| shift cmi - vqb | 0.220 V |
+
+M1's margin plus M2's margin is vdd less the output and both saturation voltages, -42.9 mV here, and the shift only moves margin between the two. vcm is higher here than at any project corner (0.68 V at slow_cold, 0.64 V at fast_hot), because slow nMOS need more VGS and the replica's extra overdrive grows with temperature. It cannot come down, since the tail keeps only 13.2 mV at trim 111 with the input 30 mV low. The fix therefore has to lower the loads' saturation voltages, which a wider M1 and a shorter M2 at the same gate area both do. The tail and the pair were left alone.
+
+Each attempt below was judged on the gm_cell bench (schematic) at the crossing, through the crossings configuration, and at tt, slow_cold and fast_hot over the sweep of trim and input common mode. "Sum" is M1 plus M2 at the crossing with trim 111, where the load devices are worst.
+
+### Attempt 1: M2 shorter at the same gate area
+
+M2 went from 4u/0.5u to 8u/0.25u, and we then tried 11u/0.18u and 15u/0.13u. Every size keeps 2 um2 of gate, so the tunnelling drift stays where it was. A lower VSG on M2 lifts M1's drain, and M2's own saturation voltage falls with it.
+
+| M2 | sum at the crossing, trim 111 | M1 / M2 at the crossing, trim 100 | noise factor at tt |
+|---|---|---|---|
+| 4u/0.5u (before) | -58.6 mV | 3.2 / -46.1 mV | 8.62 |
+| 8u/0.25u | -18.8 mV | 63.9 / -70.1 mV | 8.84 |
+| 11u/0.18u | -9.9 mV | 78.6 / -77.1 mV | 8.88 |
+| 15u/0.13u | -5.4 mV | 81.9 / -77.0 mV | 8.90 |
+
+The margins with 8u/0.25u, worst over the sweep at each corner:
+
+| corner | tail | pair | M1 | M2 | integrator gain | noise factor |
+|---|---|---|---|---|---|---|
+| crossing, trim 100, input at vcm | 55.3 mV | 86.1 mV | 63.9 mV | -70.1 mV | 33.1 dB | 8.29 |
+| crossing, worst | 13.2 mV | 54.5 mV | 56.6 mV | -75.4 mV | | |
+| tt | 16.4 mV | 61.9 mV | 92.4 mV | 59.9 mV | 36.2 dB | 8.84 |
+| slow_cold | 15.2 mV | 158.4 mV | 94.0 mV | 43.7 mV | 39.4 dB | 9.84 |
+| fast_hot | 17.0 mV | -26.8 mV | 87.8 mV | 152.0 mV | 33.8 dB | 8.24 |
+
+The integrator gain rose a little, because M1 left the edge of saturation. The sum stays negative at trim 111 with every size, and under 0.18 um M2 gained little while its gate current at tt rose from 7.6 to 11.6 pA. M2 alone cannot clear the crossing, so the attempt was dropped on its own and its 11u/0.18u size was carried into the next two.
+
+### Attempt 2: M1 at L = 1.5 um
+
+M1 went from 8u/2u to 8u/1.5u, with the CMFB diodes (xd, xdd) and the vqb replica's M1 (xm1r) shortened alike so that the load current keeps its ratio, and with M2 at 11u/0.18u. The shift was not changed.
+
+| corner | tail | pair | M1 | M2 | integrator gain | noise factor |
+|---|---|---|---|---|---|---|
+| crossing, trim 100, input at vcm | 55.3 mV | 86.1 mV | 74.1 mV | -53.4 mV | 33.5 dB | 10.18 |
+| crossing, worst | 13.2 mV | 54.5 mV | 69.3 mV | -58.2 mV | | |
+| tt | 16.4 mV | 61.9 mV | 103.6 mV | 72.2 mV | 36.0 dB | 10.90 |
+| slow_cold | 15.2 mV | 158.4 mV | 95.1 mV | 64.1 mV | 38.9 dB | 12.14 |
+| fast_hot | 17.0 mV | -26.8 mV | 107.0 mV | 157.2 mV | 33.6 dB | 10.15 |
+
+The sum at trim 111 came to 11.1 mV, enough for a smaller shift to share out. But the input-referred noise at 100 kHz rose from 95.7 to 107.6 nV/rtHz at tt, because M1 dominates the noise factor and its shorter gate raised both its transconductance and its flicker noise. The attempt was dropped for the noise.
+
+### Attempt 3: M1 twice as wide (kept)
+
+M1 is now 16u/2u, drawn as two 8 um fingers, with M2 at 11u/0.18u. The CMFB diodes went to 8u/2u and the vqb replica's devices to three of the new loads (xm1r 48u/2u in six 8 um fingers, xm2r 33u/0.18u in three), so that every copy keeps the loads' finger width and current density. Four 4 um fingers for M1 gave the same margins within 2 mV, and the 8 um fingers were kept because the drawn rows then keep their order. The sum at trim 111 came to 33 mV, and the shift was then cut by shortening xrq from 80 to 62 um, which balances M1 and M2 at the crossing.
+
+| corner | tail | pair | M1 | M2 | integrator gain | noise factor |
+|---|---|---|---|---|---|---|
+| crossing, trim 100, input at vcm | 55.3 mV | 86.1 mV | 24.2 mV | 17.7 mV | 33.5 dB | 8.22 |
+| crossing, worst | 13.2 mV | 54.5 mV | 20.0 mV | 14.1 mV | | |
+| tt | 16.4 mV | 61.9 mV | 49.6 mV | 146.3 mV | 35.7 dB | 8.83 |
+| slow_cold | 15.2 mV | 158.4 mV | 45.1 mV | 131.3 mV | 38.5 dB | 9.81 |
+| fast_hot | 17.0 mV | -26.8 mV | 50.2 mV | 235.8 mV | 33.5 dB | 8.22 |
+| fast_hot at 1.14 V (load_m1_saturation_low_supply) | | | 43.3 mV | 65.2 mV | | |
+
+Before the change the same points gave M1 33.7, 51.8 and 15.9 mV and M2 83.0, 54.0 and 186.7 mV at tt, slow_cold and fast_hot, and M1 9.1 mV at fast_hot with 1.14 V. The noise factor at tt rose from 8.62 to 8.83 (95.7 to 96.8 nV/rtHz at 100 kHz). M2's drift at fast_hot fell from 0.042 to 0.034 mV/us, because the smaller shift lowers its gate drive. The tail and pair figures are unchanged, since neither the nMOS devices nor vcm moved.
+
+### Layout and benches after the change
+
+integ_a2 was redrawn with the new M1, M2 and CMFB diode sizes. At L = 0.18 um a device's gate contact lies only 0.28 um from its source and drain contacts, and the gate's drop beside the source's broke Metal2 and Via2 spacing (M2.b, V2.b). The layout script now carries the gate of each M2 and its dummies on Metal1 past the end of the channel to above the drain (or the source, for the dummies) and takes the via there. `signoff run signoff/integ_a2.toml` passes (DRC in both decks, LVS, extraction). The cell grew from 15,261 to 16,508 um2, since the QFG row is now 11 um high and the load row 8 um, and the area row went from 97,705 to 104,906 um2.
+
+The benches below ran through `signoff sim` with integ_a2 extracted and the other blocks from their schematics.
+
+| row, worst point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| f3db (over temperature) | 0.887 MHz | 0.762 MHz | 1.281 MHz |
+| dc_gain | -0.29 dB | -0.21 dB | -0.38 dB |
+| dc_gain_input_cm | -0.34 dB | -0.27 dB | -0.42 dB |
+| hd3 | -51.1 dBc | -48.4 dBc | -52.6 dBc |
+| cmfb_pm / cmfb_pm_trim | 61.1 / 60.7 deg | 63.6 / 63.0 deg | 58.6 / 58.3 deg |
+| cmfb_pm_a2 mismatch, tied / released | 63.2 / 69.7 deg | 65.2 / 69.8 deg | 60.7 / 69.1 deg |
+| wake_cm_at_ready | 0.24 mV | 0.24 mV | 0.23 mV |
+| wake_release / wake_ready | 1.38 / 1.63 us | 1.44 / 1.69 us | 1.38 / 1.63 us |
+| noise | 248.3 uV | | |
+| power | 211.0 uW | | |
+| pd_current | | | 0.599 uA |
+
+Against the table of benches after the replica change, noise rose from 237.0 to 248.3 uV at tt, which the wider M1 costs, and the 300 uV row holds. The power-down current at fast_hot rose from 0.416 to 0.599 uA, from the leakage of the wider loads and replica, and the 1 uA row holds. The other figures moved by under 3 deg or 0.1 dB. The gm_cell bench at the other crossings, at trim 100 with the input at vcm, is in the crossings document. The function, offset, startup, startup_slow, supply and refresh benches were not run after this change.
+
+The case stays outside CI, because a project row cannot change the process or the passives, and a corner added to signoff/essgmf.toml would run every row there. The load_m1_saturation and load_m2_saturation rows apply at every corner of the crossings configuration, so they judge the case at trim 100 whenever `make crossings` runs, and over their whole sweep when the gm_cell bench runs alone there (`signoff sim crossings/crossings.toml gm_cell --corner slow_fastrc_hot --schematic`).
