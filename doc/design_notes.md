@@ -368,11 +368,11 @@ M1 went from 8u/2u to 8u/1.5u, with the CMFB diodes (xd, xdd) and the vqb replic
 | slow_cold | 15.2 mV | 158.4 mV | 95.1 mV | 64.1 mV | 38.9 dB | 12.14 |
 | fast_hot | 17.0 mV | -26.8 mV | 107.0 mV | 157.2 mV | 33.6 dB | 10.15 |
 
-The sum at trim 111 came to 11.1 mV, enough for a smaller shift to share out. But the input-referred noise at 100 kHz rose from 95.7 to 107.6 nV/rtHz at tt, because M1 dominates the noise factor and its shorter gate raised both its transconductance and its flicker noise. The attempt was dropped for the noise.
+The sum at trim 111 came to 11.1 mV, enough for a smaller shift to share out. But the input-referred noise at 100 kHz rose from 95.7 to 107.6 nV/rtHz at tt, because M1 dominates the noise factor, and a shorter gate at the same width raises both its transconductance and its flicker noise. The attempt was dropped for the noise.
 
 ### Attempt 3: M1 twice as wide (kept)
 
-M1 is now 16u/2u, drawn as two 8 um fingers, with M2 at 11u/0.18u. The CMFB diodes went to 8u/2u and the vqb replica's devices to three of the new loads (xm1r 48u/2u in six 8 um fingers, xm2r 33u/0.18u in three), so that every copy keeps the loads' finger width and current density. Four 4 um fingers for M1 gave the same margins within 2 mV, and the 8 um fingers were kept because the drawn rows then keep their order. The sum at trim 111 came to 33 mV, and the shift was then cut by shortening xrq from 80 to 62 um, which balances M1 and M2 at the crossing.
+M1 is now 16u/2u, drawn as two 8 um fingers, with M2 at 11u/0.18u. The CMFB diodes went to 8u/2u and the vqb replica's devices to three of the new loads (xm1r 48u/2u in six 8 um fingers, xm2r 33u/0.18u in three), so that every copy keeps the loads' finger width and current density. Four 4 um fingers for M1 gave the same margins within about 2 mV, and the 8 um fingers were kept because the drawn rows then keep their order. The sum at trim 111 came to 33 mV, and the shift was then cut by shortening xrq from 80 to 62 um, which balances M1 and M2 at the crossing.
 
 | corner | tail | pair | M1 | M2 | integrator gain | noise factor |
 |---|---|---|---|---|---|---|
@@ -404,7 +404,15 @@ The benches below ran through `signoff sim` with integ_a2 extracted and the othe
 | noise | 248.3 uV | | |
 | power | 211.0 uW | | |
 | pd_current | | | 0.599 uA |
+| qfg_hold / qfg_hold_mismatch | 0.57 / 0.53 mV | 0.48 / 0.47 mV | 0.68 / 0.57 mV |
+| supply_qfg | | | 2.94 mV |
+| startup_slow_qfg / startup_slow_cm | 0.42 / 7.86 mV | 0.38 / 4.85 mV | 0.36 / 10.67 mV |
+| startup_slow_long_qfg / startup_slow_long_cm | 2.82 / 8.04 mV | 3.14 / 5.03 mV | 2.45 / 12.59 mV |
 
-Against the table of benches after the replica change, noise rose from 237.0 to 248.3 uV at tt, which the wider M1 costs, and the 300 uV row holds. The power-down current at fast_hot rose from 0.416 to 0.599 uA, from the leakage of the wider loads and replica, and the 1 uA row holds. The other figures moved by under 3 deg or 0.1 dB. The gm_cell bench at the other crossings, at trim 100 with the input at vcm, is in the crossings document. The function, offset, startup, startup_slow, supply and refresh benches were not run after this change.
+Against the table of benches after the replica change, noise rose from 237.0 to 248.3 uV at tt, which the wider M1 costs, and the 300 uV row holds. The power-down current at fast_hot rose from 0.416 to 0.599 uA, from the leakage of the wider loads and replica, and the 1 uA row holds. The CMFB phase margins rose by up to 4.4 deg (slow_cold), and the other figures moved by 0.1 dB or 0.01 MHz at most. The gm_cell bench at the other crossings, at trim 100 with the input at vcm, is in the crossings document. The function, offset, startup and refresh benches were not run after this change, and the supply bench only at fast_hot.
 
 The case stays outside CI, because a project row cannot change the process or the passives, and a corner added to signoff/essgmf.toml would run every row there. The load_m1_saturation and load_m2_saturation rows apply at every corner of the crossings configuration, so they judge the case at trim 100 whenever `make crossings` runs, and over their whole sweep when the gm_cell bench runs alone there (`signoff sim crossings/crossings.toml gm_cell --corner slow_fastrc_hot --schematic`).
+
+### The 100 us power-on ramp
+
+The change also brought startup_slow_long_cm within its row. On the 100 us ramp at fast_hot the startup_slow bench gave 74.1 mV with the previous cells and 12.6 mV with the new ones, both run here on the same point (shape 0, t_ramp 100 us, integ_a2 extracted). The release still comes with the supply at 0.68 V. What changed is the load stack, which now needs less headroom, so the CMFB holds the output common mode while the supply rises after ready. We did not probe the transient further. The row leaves the pending list.
