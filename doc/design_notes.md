@@ -413,6 +413,8 @@ Against the table of benches after the replica change, noise rose from 237.0 to 
 
 The case stays outside CI, because a project row cannot change the process or the passives, and a corner added to signoff/essgmf.toml would run every row there. The load_m1_saturation and load_m2_saturation rows apply at every corner of the crossings configuration, so they judge the case at trim 100 whenever `make crossings` runs, and over their whole sweep when the gm_cell bench runs alone there (`signoff sim crossings/crossings.toml gm_cell --corner slow_fastrc_hot --schematic`).
 
-### The 100 us power-on ramp
+### Slow power-on ramps
 
 The change also brought startup_slow_long_cm within its row. On the 100 us ramp at fast_hot the startup_slow bench gave 74.1 mV with the previous cells and 12.6 mV with the new ones, both run here on the same point (shape 0, t_ramp 100 us, integ_a2 extracted). The release still comes with the supply at 0.68 V. What changed is the load stack, which now needs less headroom, so the CMFB holds the output common mode while the supply rises after ready. We did not probe the transient further. The row leaves the pending list.
+
+The 300 us ramp of `make ramps` (startup_ramps, run alone at tt and fast_hot) gave an output common mode 7.8 mV off vcm at tt and 12.8 mV at fast_hot from ready, against 33.0 and 74.3 mV before, with the nodes within 2.8 and 0.9 mV of vqb. The release came at 0.605 and 0.665 V of supply, as before. The 300 us ramp at slow_cold and the 1 ms ramps were not rerun, so slow_ramp_cm stays listed with these figures.
