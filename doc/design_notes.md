@@ -408,8 +408,11 @@ The benches below ran through `signoff sim` with integ_a2 extracted and the othe
 | supply_qfg | | | 2.94 mV |
 | startup_slow_qfg / startup_slow_cm | 0.42 / 7.86 mV | 0.38 / 4.85 mV | 0.36 / 10.67 mV |
 | startup_slow_long_qfg / startup_slow_long_cm | 2.82 / 8.04 mV | 3.14 / 5.03 mV | 2.45 / 12.59 mV |
+| startup / startup_ready | | | 10.56 mV / 13.44 us |
+| function (two tones) | | | 60.4 dB |
+| integrator_cm_mismatch | | 9.5 mV | 14.6 mV |
 
-Against the table of benches after the replica change, noise rose from 237.0 to 248.3 uV at tt, which the wider M1 costs, and the 300 uV row holds. The power-down current at fast_hot rose from 0.416 to 0.599 uA, from the leakage of the wider loads and replica, and the 1 uA row holds. The CMFB phase margins rose by up to 4.4 deg (slow_cold), and the other figures moved by 0.1 dB or 0.01 MHz at most. The gm_cell bench at the other crossings, at trim 100 with the input at vcm, is in the crossings document. The function, offset, startup and refresh benches were not run after this change, and the supply bench only at fast_hot.
+Against the table of benches after the replica change, noise rose from 237.0 to 248.3 uV at tt, which the wider M1 costs, and the 300 uV row holds. The power-down current at fast_hot rose from 0.416 to 0.599 uA, from the leakage of the wider loads and replica, and the 1 uA row holds. The CMFB phase margins rose by up to 4.4 deg (slow_cold), and the other figures moved by 0.1 dB or 0.01 MHz at most. The gm_cell bench at the other crossings, at trim 100 with the input at vcm, is in the crossings document. The refresh bench was not run after this change, the function, startup and supply benches only at fast_hot, and the offset bench only at slow_cold and fast_hot.
 
 The case stays outside CI, because a project row cannot change the process or the passives, and a corner added to signoff/essgmf.toml would run every row there. The load_m1_saturation and load_m2_saturation rows apply at every corner of the crossings configuration, so they judge the case at trim 100 whenever `make crossings` runs, and over their whole sweep when the gm_cell bench runs alone there (`signoff sim crossings/crossings.toml gm_cell --corner slow_fastrc_hot --schematic`).
 
