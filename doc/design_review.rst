@@ -100,8 +100,8 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 18
      - At slow MOS, fast passives, 85 C and 1.14 V the tail, M1 and M2 have 12 mV of margin between them, and M2 is 46 mV short.
      - Serious
-     - Not fixed. No bias setting clears it, since the stack itself is short there. A change of the gm_cell's device stack is needed.
-     - Crossings run (doc/crossings.md), listed as pending.
+     - The loads' saturation voltages were lowered at the same M2 gate area: M1 from 8u/2u to 16u/2u and M2 from 4u/0.5u to 11u/0.18u, with the CMFB diodes and the vqb replica to match (the third of three recorded attempts). M2 now keeps 14.1 mV and M1 20.0 mV there over every trim code and input common mode. The cost is 11 uV more output noise and 0.18 uA more power-down current at fast_hot. The drawn integ_a2 was redrawn with the new devices, and M2's short gate runs on Metal1 past the channel to keep the Metal2 and via rules.
+     - load_m1_saturation and load_m2_saturation rows in the crossings configuration (``make crossings``, outside CI); load_m1_saturation_low_supply row (fast MOS, hot, 1.14 V) in CI; integ_a2 sign-off (DRC, LVS).
    * - 19
      - Drawing integ_a2: the kit's Magic MIM generator draws no side over 30 um, Magic writes rppd without its EXTBlock layer, outp and outn on neighbouring tracks coupled 42.9 fF, and the extraction named the QFG nodes after Magic's coordinates, so the benches could not probe them.
      - Minor
