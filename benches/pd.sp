@@ -33,7 +33,7 @@ rvcm vcm vss 1meg
 .include ip.sp
 
 .control
-save v(vdd) i(vdd) i(viref) i(vseqdd) v(qfg_rst) v(ready)
+save v(vdd) i(vdd) i(viref) i(vseqdd) v(xdut.rst) v(xdut.rstb) v(ready) v(bias_ok) v(vddseq)
 tran 20n 4u
 
 * LEAKAGE
@@ -52,12 +52,17 @@ let iseq_ua=iseq*1e6
 let idd_early_ua=-idd_early*1e6
 print i_ua idd_ua iref_ua iseq_ua idd_early_ua
 
-* SEQUENCER STATE
-* qfg_rst must stay high and ready low throughout
-meas tran rst_min min v(qfg_rst) from=1u to=4u
+* GATES AND READY
+* The QFG gates must stay tied (rst high, rstb low) and ready low, whatever the
+* switched-off sequencer leaves on its outputs
+let half=vsupply/2
+meas tran rst_min min v(xdut.rst) from=1u to=4u
+meas tran rstb_max max v(xdut.rstb) from=1u to=4u
 meas tran ready_max max v(ready) from=1u to=4u
-let qfg_rst_low=rst_min lt vsupply/2
-let ready_high=ready_max gt vsupply/2
-print qfg_rst_low ready_high
+meas tran bias_ok_pd max v(bias_ok) from=1u to=4u
+meas tran vddseq_pd avg v(vddseq) from=2u to=4u
+let gates_open=(rst_min lt half) or (rstb_max gt half)
+let ready_high=ready_max gt half
+print gates_open ready_high rst_min rstb_max ready_max bias_ok_pd vddseq_pd
 .endc
 .end

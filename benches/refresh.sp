@@ -24,8 +24,9 @@ xref vdd iref ref_mirror
 vrst qfg_rstp 0 pwl(0 0 {t_refresh} 0 {t_refresh+1n} {vdd} {t_refresh+refresh_clocks*62.5n} {vdd}
 + {t_refresh+refresh_clocks*62.5n+1n} 0)
 rrst qfg_rstp qfg_rst 50
-xrs rst qfg_rst vdd vss sg13g2_buf_1
-xrsb rstb qfg_rst vdd vss sg13g2_inv_1
+* enb stands for essgmf's seq_hold, which is low while the filter runs
+xrs rst enb qfg_rst vdd vss sg13g2_or2_1
+xrsb rstb enb qfg_rst vdd vss sg13g2_nor2_1
 
 * SIGNAL
 vsp sigp 0 0

@@ -10,7 +10,13 @@ aseq [clk_d en_d bias_ok_d] [qfg_rst_n_d ready_d] seq_cosim
 * qfg_rst comes out of the wrapper inverted, so that the starting operating point,
 * taken before the model has run, has the QFG switches closed
 aseqrst [qfg_rst_n_d] [qfg_rst] to_analog_inverted
-aseqrdy [ready_d] [ready] to_analog
+aseqrdy [ready_d] [seq_ready] to_analog
+
+* SWITCHED SUPPLY
+* the switch has no load here, since the model has no supply, but ready passes the
+* same gate as in silicon
+.include ../cells/seq_supply.sp
+xseqsup vdd vss en bias_ok vddseq seq_ready ready seq_supply
 
 * CLOCK
 * 16 MHz with 1 ns edges through 50 Ohm
