@@ -401,3 +401,45 @@ The power bench was meant to hold the same subcircuit with en high and average t
 - KLU had not reached 12 us after 10 minutes and was stopped.
 
 The power bench therefore still runs without the sequencer, and the clock power is not in the power row. In the trapezoidal run with reltol=1e-4 the sequencer drew 10.1 uA on average over the 12 clock periods from 2.31 to 3.06 us, after ready, which is 12.1 uW at 1.2 V. That window is shorter than a refresh period, so the figure is only a guide. Added to the power bench's 212.96 uW at tt (schematic with integ_a2 extracted) it gives about 225 uW against 270 uW. This part stays listed in signoff/pending.
+
+## Power switch on the sequencer's supply
+
+The sequencer now runs from its own supply, vddseq, which a header pMOS (8u/0.13u, two fingers) opens whenever en is low. The switch, its gate drive, 2 pF of cap_cmim on vddseq and the ready gate form cells/seq_supply.sp, which is placed beside the sequencer at the top level. The benches hold it in benches/sequencer_gates.sp (pd) and in benches/sequencer.sp (the co-simulated benches, where the switch has no load and ready passes the same gate).
+
+An unpowered sequencer can leave anything on qfg_rst and ready, so neither is trusted while the sequencer is held in reset:
+
+- essgmf's drivers take seq_hold, the NAND of en and bias_ok, on the always-on supply. rst is qfg_rst OR seq_hold (sg13g2_or2_1) and rstb is their NOR (sg13g2_nor2_1), so the QFG gates are tied in power-down and until bias_ok rises. The ports of essgmf did not change.
+- ready is the AND of the sequencer's ready, bias_ok and en (sg13g2_and3_1 in seq_supply). bias_ok rather than en alone is used because the sequencer's flip-flop outputs follow vddseq as it rises, before their reset takes hold. In a trial of the sequencer alone on the switch (deck not kept) its own ready reached 0.55 V at tt and 0.49 V at slow_cold as vddseq came up, while the gated ready stayed below 1 mV (0.83 mV at tt with en alone on the gate, 0.17 mV at slow_cold with bias_ok added).
+- The switch's gate is pulled down through a 0.3u/8u nMOS, so vddseq rises over several ns instead of in one step. In a short copy of the trial at tt, 5.3 ns after en rose, vddseq was at 0.66 V and the switch carried 0.78 mA. The pull-up is a plain 0.5u/0.13u pMOS, so the switch opens at once when en falls.
+
+| pd bench, schematic with integ_a2 extracted | before (sequencer on vdd) | with the switch | of which the switch, sequencer and ready gate |
+|---|---|---|---|
+| tt | 0.230 uA | 0.0140 uA | 0.0005 uA |
+| slow_cold | 0.181 uA | 0.0004 uA | 0.00002 uA |
+| fast_hot | **1.576 uA** | 0.460 uA | 0.034 uA |
+
+pd_current is met at every corner and has left signoff/pending. vddseq sits at 10 to 80 mV in power-down. The pd bench now prints rst, rstb and ready over the power-down window as two project rows, pd_gates_tied and pd_ready_low, and both read 0 at the three corners.
+
+### Supply droop at 16 MHz
+
+The sequencer alone on the switch, with en and bias_ok from sources and the clock running (trial deck, kept out of the project), ran counting at slow_cold until ngspice stopped at 1.28 us. From 0.5 us to the stop, vddseq dropped by 67 mV at most on the clock edges, 2.5 mV on average, and the switch carried 8.4 uA on average. With 1 pF instead of 2 pF the droop was 124 mV at tt (the same deck, stopped at 2.06 us), so the capacitor was doubled. The switch itself barely matters for the droop, because each edge's charge is drawn in well under its RC time. The 16 MHz logic has a wide timing margin, and the drop is common to clock and data.
+
+### Power-up of the switched supply
+
+The pd bench first ran on into a power-up, with en rising at 4 us. ngspice stopped with "timestep too small" at node en 1.6 ns after en rose with a kit inverter on the switch's gate, and 4 ns after it with the soft start. With method=gear and reltol=1e-4 (a copy of the deck, not kept) it passed the power-up and stopped later at a clock edge of the counter, at 4.19 us at tt and 4.25 us at fast_hot. Up to the stop rst stayed above 1.1999 V at tt and 1.3198 V at fast_hot, rstb below 5.2 mV and 2.7 mV, and ready below 0.14 mV and 0.05 mV, with vddseq back at 1.318 V at fast_hot. The pd bench in CI keeps en low, so that it runs through at every corner.
+
+### The running sequencer on its switch: solver attempts
+
+The power bench still runs without the synthesized sequencer. A deck of the sequencer alone on seq_supply, with en high from the start, bias_ok rising at 0.2 us, the 16 MHz clock and `tran 1n 10u`, was tried at tt (trial decks, not kept). Every run stopped with "timestep too small":
+
+| attempt | stopped at |
+|---|---|
+| default options (trapezoidal) | 0.20 us, as bias_ok rose |
+| method=gear, reltol=1e-4 | 1.34 us |
+| rshunt=1e11 | 0.50 us |
+| reltol=5e-3, vntol=5e-5, abstol=1e-11, rshunt=1e11 | 0.81 us |
+| en from an ideal source instead of 1 kOhm | 0.47 us |
+| clock from a sine through two kit inverters, so no breakpoints | 0.31 us |
+| 2 fF on every net of the sequencer, with gear and reltol=1e-4 | not finished after 10 minutes, stopped |
+
+The node that ngspice names moved from en to bias_ok when en was made a source, so it names the first node of the deck that fails to converge and not the cause. The steps collapse to about 1e-21 s on clock edges and on bias_ok's edge, with no warning from the models, which points at a switching event of the kit's MOS models in the cells rather than at the bench's sources or step limits. The sequencer alone already takes longer than the 5 minutes that the power bench may take with the whole filter, so power_synthesized_sequencer stays in signoff/pending.

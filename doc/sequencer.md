@@ -45,6 +45,10 @@ The gate's latch is unknown at power-on until the clock first goes low. The sync
 
 The enable is computed in an always_comb block rather than a continuous assignment. In Icarus a sequencer that powered up with en high and bias_ok already low, with no event on either at time zero, never saw the falling edge that clears the synchroniser, and qfg_rst and ready stayed unknown (seq_reset, case 0, before the change). The synthesized flip-flops clear on the level, so the netlist was not affected.
 
+## Switched supply
+
+In the IP the sequencer runs from vddseq, which a header pMOS in seq_supply (cells/seq_supply.sp) opens whenever en is low, because the kit cells' leakage alone would exceed the power-down budget at fast_hot. Its outputs are therefore not trusted while it is held in reset. essgmf ties the QFG gates on its own supply whenever en and bias_ok are not both high, and seq_supply passes ready through an AND with en and bias_ok. The flip-flops come up from an unknown state when en rises and are cleared by the reset before bias_ok rises. The figures are in the design notes (power switch on the sequencer's supply).
+
 ## Testbench
 
 seq_tb (tb/seq_tb.sv) runs the sequencer with its default parameters beside the real-number model of the filter (model/essgmf_model.sv, tt defaults), which makes bias_ok from en, vdd and iref. A second sequencer with N_STEP = 2 shares its inputs and reaches the settled period within the run. tb/seq_monitor.sv checks each of them by counting clock edges, so a stopped clock does not change what is expected. Every comparison counts as a check, and every failure prints a line.
