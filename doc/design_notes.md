@@ -426,7 +426,28 @@ The sequencer alone on the switch, with en and bias_ok from sources and the cloc
 
 ### Power-up of the switched supply
 
-The pd bench first ran on into a power-up, with en rising at 4 us. ngspice stopped with "timestep too small" at node en 1.6 ns after en rose with a kit inverter on the switch's gate, and 4 ns after it with the soft start. With method=gear and reltol=1e-4 (a copy of the deck, not kept) it passed the power-up and stopped later at a clock edge of the counter, at 4.19 us at tt and 4.25 us at fast_hot. Up to the stop rst stayed above 1.1999 V at tt and 1.3198 V at fast_hot, rstb below 5.2 mV and 2.7 mV, and ready below 0.14 mV and 0.05 mV, with vddseq back at 1.318 V at fast_hot. The pd bench in CI keeps en low, so that it runs through at every corner.
+The pd bench first ran on into a power-up, with en rising at 4 us. ngspice stopped with "timestep too small" at node en 1.6 ns after en rose with a kit inverter on the switch's gate, and 4 ns after it with the soft start. With method=gear and reltol=1e-4 (a copy of the deck, not kept) it passed the power-up and stopped later at a clock edge of the counter, at 4.19 us at tt and 4.25 us at fast_hot. Up to the stop rst stayed above 1.1999 V at tt and 1.3198 V at fast_hot, rstb below 5.2 mV and 2.7 mV, and ready below 0.14 mV and 0.05 mV, with vddseq back at 1.318 V at fast_hot. At slow_cold the copy with gear found no operating point, so the power-up there was seen only on the sequencer alone (the droop trial above), where the gated ready stayed at 0.17 mV. The pd bench in CI keeps en low, so that it runs through at every corner.
+
+### Benches after the change
+
+Every bench that holds essgmf or the sequencer was rerun at tt, slow_cold and fast_hot with `signoff sim` (power at tt only), schematic with integ_a2 extracted. The qfg bench drives essgmf_core directly and ran without its mismatch samples. The refresh bench's copy of the drivers now uses the same or2 and nor2.
+
+| row, worst point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| pd_current | 0.0140 uA | 0.0004 uA | 0.460 uA |
+| pd_gates_tied / pd_ready_low | 0 / 0 | 0 / 0 | 0 / 0 |
+| wake_release / wake_ready | 1.440 / 1.691 us | 1.565 / 1.816 us | 1.378 / 1.628 us |
+| wake_cm_at_ready / wake_amplitude_at_ready | 0.24 mV / 0.007 dB | 0.31 mV / 0.015 dB | 0.19 mV / 0.003 dB |
+| function / function_ready | 62.89 dB / 1.69 us | 64.95 dB / 1.82 us | 60.34 dB / 1.63 us |
+| startup / startup_qfg / startup_ready | 7.63 mV / 0.0001 mV / 13.19 us | 5.38 mV / 0.00003 mV / 12.94 us | 9.66 mV / 0.0002 mV / 13.44 us |
+| startup_slow_qfg / startup_slow_cm (50 us ramp, RC rise) | 0.50 / 7.73 mV | 0.50 / 5.49 mV | 0.53 / 9.77 mV |
+| startup_slow_long_qfg / startup_slow_long_cm (100 us ramp) | 0.63 / 7.92 mV | 0.96 / 5.70 mV | 0.86 / 10.00 mV |
+| supply_bias_ok / supply_ready / supply_qfg | 0 / 0 / 5.30 mV | 0 / 0 / 6.87 mV | 0 / 0 / 4.33 mV |
+| refresh_restore | 0.049 mV | 0.058 mV | 0.103 mV |
+| qfg_hold | 0.65 mV | 0.67 mV | 0.57 mV |
+| power | 212.96 uW | | |
+
+The release and ready times are those before the change to within 10 ns, and the other rows moved by at most a few percent. The model bench at tt gave model_f3db = 0.19% with the new drivers. The hold bench (`make hold`) keeps its own copy of the former buffer and inverter and was not rerun.
 
 ### The running sequencer on its switch: solver attempts
 
