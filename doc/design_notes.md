@@ -447,7 +447,7 @@ Every bench that holds essgmf or the sequencer was rerun at tt, slow_cold and fa
 | qfg_hold | 0.65 mV | 0.67 mV | 0.57 mV |
 | power | 212.96 uW | | |
 
-The release and ready times are those before the change to within 10 ns, and the other rows moved by at most a few percent. The model bench at tt gave model_f3db = 0.19% with the new drivers. The hold bench (`make hold`) keeps its own copy of the former buffer and inverter and was not rerun.
+The release and ready times are those before the change to within 10 ns. The largest change among the other rows is refresh_restore at slow_cold, from 0.051 to 0.058 mV. The model bench at tt gave model_f3db = 0.19% with the new drivers. The hold bench (`make hold`) keeps its own copy of the former buffer and inverter and was not rerun.
 
 ### The running sequencer on its switch: solver attempts
 
