@@ -1,9 +1,11 @@
 * seq_supply: switched supply and ready gate of the sequencer
+* Junction areas and perimeters: as, ad, ps and pd are left at 0 on every MOS, so the
+* kit's sg13_lv subcircuit fills them from w and ng.
 .subckt seq_supply vdd vss en bias_ok vddseq seq_ready ready
 
 * HEADER SWITCH
-* Open in power-down, since the kit cells' leakage at fast_hot is larger than the
-* whole budget. Sized for a mean drop of a few mV at the sequencer's running current.
+* Open in power-down, since the kit cells' leakage at fast_hot is several times the
+* logic's power-down budget. Sized for a mean drop of a few mV at the sequencer's running current.
 xsw vddseq gateb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * SOFT START
