@@ -5,7 +5,8 @@
 
 * HEADER SWITCH
 * Open in power-down, since the kit cells' leakage at fast_hot is several times the
-* logic's power-down budget. Sized for a mean drop of a few mV at the sequencer's running current.
+* logic's power-down budget. Sized for a mean drop of a few mV at the sequencer's
+* running current.
 xsw vddseq gateb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * SOFT START
