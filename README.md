@@ -63,8 +63,8 @@ The sequencer's testbench, reset test and OpenROAD flow, with their figures, are
 | clk | in | 16 MHz, to the sequencer; must run whenever en is high |
 | trim2..0 | in | static, 100 is nominal |
 | ready | out | 1 once the output is settled |
-| bias_ok | out | 1 once the tails carry about 80% of their current and the supply has stopped rising (slope under about 25 mV/us) |
-| vdd | supply | 1.14 to 1.32 V. With en tied to vdd, power-on ramps of 10 us and 50 us and an RC rise with tau = 5 us leave every QFG node within 10 mV of its bias and the output common mode within 25 mV of vcm from ready on. A ramp slower than about 25 mV/us raises ready with the supply near 0.6 to 0.9 V, before it ends. The QFG nodes still hold (4.0 mV on a 100 us ramp), but until the supply is up the output common mode is not held: 74 mV off vcm at fast_hot on a 100 us ramp, listed in signoff/pending. Raise en after the supply has settled when the ramp is slower |
+| bias_ok | out | 1 once the tails carry about 80% of their current, the supply is above its level (0.89 to 1.02 V over the corners) and it has stopped rising (slope under about 25 mV/us) |
+| vdd | supply | 1.14 to 1.32 V. en may be tied to vdd: linear power-on ramps of 10, 50 and 100 us and an RC rise with tau = 5 us leave every QFG node within 10 mV of its bias and the output common mode within 25 mV of vcm from ready on (startup and startup_slow rows at every corner), because bias_ok waits for the supply level |
 
 The clock must keep running while en is high. After each release the sequencer ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 32 refreshes, and from 3.02 ms after the release ties the nodes for 16 clocks in every 1024. Without the refresh the gate tunnelling moves the nodes (0.04 mV/us at fast_hot by the gm_cell bench) while ready stays high. A clock that is absent from enable on leaves the QFG gates tied to their bias and ready low, and the filter still works in that state.
 
@@ -75,7 +75,7 @@ Two commands do all of the set-up on a fresh machine of this image and run the w
     tools/setup.sh && make sim      # the whole filter at tt: frequency response and two-tone rejection
     tools/setup.sh && make check    # builds the sequencer and the integ_a2 layout, runs the measurement tests and signoff, prints pending
 
-`tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, signoff, and for the sequencer's flow OpenROAD, Yosys with its built-in read_slang, KLayout and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow). CI runs `.ci/run`, which calls the second command.
+`tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync, and the distribution's matplotlib for the datasheet's curves) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, signoff, and for the sequencer's flow OpenROAD, Yosys with its built-in read_slang, KLayout and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow). CI runs `.ci/run`, which calls the second command.
 
 ## Sign-off
 
@@ -88,8 +88,13 @@ The project needs the machine's `signoff` command, which judges every row of `si
 | cells/ | one hand-written SPICE subcircuit per block |
 | layout/ | the Magic script that draws integ_a2 (`make layout`, GDS in build/gds), the EXTBlock fix for its GDS and the script of the picture in doc/ |
 | rtl/ | essgmf_seq (SystemVerilog) and its d_cosim wrapper |
+| model/ | the real-number model of essgmf (SystemVerilog) and its testbench for the model bench |
+| tb/ | the sequencer's self-checking testbench around the model (seq_tb) and its reset test (seq_reset) |
+| flow/ | the script that runs the stock OpenROAD flow on the sequencer, its constraints and the reader of its reports |
+| tools/ | set-up, and the converter of the synthesized sequencer into the kit's transistor cells (`make gates`) |
+| records/ | the configuration of the long records (make targets), outside CI |
 | benches/ | ngspice decks, one per figure group; benches/measure holds the project's own measurements |
 | tests/ | known-answer decks for those measurements (tests/cases) and the planted fault patches (tests/faults) |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design_review.rst (review table), design_notes.md (failures met, with cause and fix), crossings.md and mismatch.md (records of `make crossings` and `make mismatch100`) |
+| doc/ | datasheet.md, design_review.rst (review table), design_notes.md (failures met, with cause and fix), model.md (the model and its records), sequencer.md, crossings.md and mismatch.md (records of `make crossings` and `make mismatch100`); doc/plots holds the datasheet's curves and their script (`make curves`) |
 | crossings/ | the configuration of the crossings run, outside CI |
