@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), and by the model, the sequencer's benches and the synthesized sequencer (rows 22 to 27), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
+Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), and by the model, the sequencer's benches, the synthesized sequencer and the crossing fix (rows 22 to 29), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 24
      - With the synthesized sequencer counted, the power-down current at fast_hot is 1.576 uA against 1 uA: 0.83 uA is leakage of the sequencer's 106 kit cells and 0.32 uA its clock gate toggling.
      - Serious
-     - See the design notes for the power switch on the sequencer's supply.
-     - pd_current row at every corner.
+     - The sequencer runs from its own supply behind a header pMOS (8u/0.13u) with a soft start and 2 pF of decoupling (seq_supply), opened whenever en is low: 0.460 uA at fast_hot in the pd bench, 0.034 uA of it through the switch, the sequencer and the ready gate.
+     - pd_current row at every corner, with the synthesized sequencer and its clock running.
    * - 25
      - The model bench first carried its own copies of the wire loads, so an edit of a wire load would have moved the transistors and not the model.
      - Minor
@@ -147,3 +147,13 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Minor
      - The project's own documents (doc/sequencer.md and the datasheet) give the RTL's counts and the measured times.
      - wake_release and wake_ready rows; seq_tb.
+   * - 28
+     - An unpowered or powering-up sequencer drives the IP's pins. With the switch alone qfg_rst fell to 0 V in power-down and opened the QFG switches, and while the switched supply came up the sequencer's own ready rose to 0.55 V at tt before its reset took hold.
+     - Serious
+     - essgmf ties rst and rstb whenever en and bias_ok are not both high (kit nand2, or2 and nor2 on the always-on supply), and ready is the AND of the sequencer's ready, en and bias_ok on the always-on supply.
+     - pd_gates_tied and pd_ready_low rows at every corner (power-down). The power-up was seen only in trial runs at tt and fast_hot (design notes), since ngspice stops in the kit flip-flops once they toggle.
+   * - 29
+     - M2 at 0.18 um drawn with its gate contact beside the channel broke the Metal2 and via rules of the drawn integ_a2.
+     - Minor
+     - M2's gate runs on Metal1 past the channel before its via.
+     - integ_a2 sign-off (DRC, LVS).
