@@ -24,26 +24,26 @@ module essgmf_model #(
   // Defaults are the tt figures of the block benches. A file of `name value` lines
   // (+params=FILE, or essgmf_model.params when no plusarg is given) replaces them at time 0.
   real gm         = 15.62e-6; // S, per cell, current into each output per differential volt
-  real go         = 0.1255e-6; // S, per cell, differential output current per differential volt
+  real go         = 0.1274e-6; // S, per cell, differential output current per differential volt
   real a3         = 0.63;     // 1/V^2, third-order term of one cell
   real gm_trim    = 0.0164;   // relative change of gm per trim code
   real trim_meas  = 4.0;      // trim code at which gm was measured
-  real c_a1       = 4.63e-12; // F, differential node capacitance of each integrator
-  real c_a2       = 1.44e-12;
-  real c_b1       = 1.92e-12;
+  real c_a1       = 4.64e-12; // F, differential node capacitance of each integrator
+  real c_a2       = 1.45e-12;
+  real c_b1       = 1.93e-12;
   real c_b2       = 3.29e-12;
   real v_cm       = 0.66;     // V, vcm pin when biased
   real v_out      = 0.668;    // V, output common mode when biased
-  real tau_bias   = 0.111e-6; // s, first-order bias start-up
+  real tau_bias   = 0.127e-6; // s, first-order bias start-up
   real ok_frac    = 0.8;      // bias fraction at which bias_ok rises
-  real tau_cm     = 0.149e-6; // s, common-mode loops
-  real step_rel   = -9e-6;    // V, output common-mode step at release
-  real drift      = 12.4;     // V/s, QFG node drift while released
-  real vdd_min    = 0.49;     // V, bias_ok falls below it
+  real tau_cm     = 0.113e-6; // s, common-mode loops
+  real step_rel   = -13e-6;   // V, output common-mode step at release
+  real drift      = 12.6;     // V/s, QFG node drift while released
+  real vdd_min    = 0.958;    // V, bias_ok falls below it
   real iref_nom   = 10e-6;    // A
-  real i_on       = 175.7e-6; // A, supply current when biased, iref included
-  real i_pd       = 0.013e-6; // A, power-down current
-  real v_out_pd   = 0.003;    // V, outputs in power-down
+  real i_on       = 177.6e-6; // A, supply current when biased, iref included
+  real i_pd       = 0.017e-6; // A, power-down current
+  real v_out_pd   = 0.017;    // V, outputs in power-down
   real v_cm_pd    = 0.0;      // V, vcm pin in power-down
 
   // STATE

@@ -574,3 +574,7 @@ The power bench still runs without the synthesized sequencer. A deck of the sequ
 | 2 fF on every net of the sequencer, with gear and reltol=1e-4 | not finished after 10 minutes, stopped |
 
 The node that ngspice names moved from en to bias_ok when en was made a source, so it names the first node of the deck that fails to converge and not the cause. The steps collapse to about 1e-21 s on clock edges and on bias_ok's edge, with no warning from the models, which points at a switching event of the kit's MOS models in the cells rather than at the bench's sources or step limits. The sequencer alone already takes longer than the 5 minutes that the power bench may take with the whole filter, so power_synthesized_sequencer stays in signoff/pending.
+
+## seq_tb after the supply level
+
+The first whole run after the supply level was merged failed seq_bench at tt with 3 failures (CI run of commit 1681be5). seq_tb lowers vdd to 0.95 V and expects the model's bias_ok to fall, and the model's default vdd_min was still 0.49 V, the level that the model bench measured on the transistors before the supply level was added. The model's defaults are now the tt figures of the model bench on the present circuit (vdd_min 0.958 V), and seq_tb lowers vdd to 0.90 V, so the check no longer rests on a margin of a few mV. seq_tb then printed 521 checks and 0 failures (`signoff sim`, tt, RTL with the model).

@@ -65,7 +65,7 @@ seq_tb (tb/seq_tb.sv) runs the sequencer with its default parameters beside the 
 | clock stopped | outputs, counter and gated clock hold, low and high, after ready and between bias_ok and the release |
 | no clock from en | qfg_rst high and ready low with bias_ok up, then a whole sequence once the clock starts |
 
-The run goes through power-down, a first wake held for 400 us, en falling after ready, before the release and between the release and ready, bias_ok falling on iref at 4 uA and on vdd at 0.95 V, and the clock stopped in each state. seq_tb prints 521 checks and 0 failures (`signoff sim signoff/essgmf.toml seq_tb --corner tt`, RTL with the model). It takes about 14 s in Icarus, most of it in the model's 1 ns step.
+The run goes through power-down, a first wake held for 400 us, en falling after ready, before the release and between the release and ready, bias_ok falling on iref at 4 uA and on vdd at 0.90 V, and the clock stopped in each state. seq_tb prints 521 checks and 0 failures (`signoff sim signoff/essgmf.toml seq_tb --corner tt`, RTL with the model). It takes about 14 s in Icarus, most of it in the model's 1 ns step.
 
 The planted fault tests/faults/seq_refresh_period_long.patch makes every refresh period below N_REF one clock too long. Applied to a copy, it gave 185 failures in seq_tb.
 
