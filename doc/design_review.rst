@@ -96,7 +96,7 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - A power-on ramp slower than the detector (100 us) raises bias_ok and ready with the supply near 0.7 V. The QFG nodes stay within 4 mV of vqb, but the output common mode is up to 74 mV off vcm at fast_hot until the supply is up, with ready high.
      - Serious
      - bias_ok is held low until 3/7 of vdd, from a divider of matched rhigh segments, exceeds the VGS of an nMOS near its zero-temperature-coefficient current: 0.90 V at fast_hot, 0.96 V at tt, 1.03 V at slow_cold. The release on a 100 us ramp now comes at 0.92 to 1.05 V.
-     - startup_slow_long_qfg and startup_slow_long_cm rows at every corner (10.0 mV worst, fast_hot); bias_ok_supply_level row; ``make ramps`` at 300 us, tt and fast_hot (9.8 mV), recorded in the design notes.
+     - startup_slow_long_qfg and startup_slow_long_cm rows at every corner (10.9 mV worst, fast_hot); bias_ok_supply_level row; ``make ramps`` at 300 us and 1 ms at every corner (10.7 mV worst, fast_hot), recorded in the design notes.
    * - 18
      - At slow MOS, fast passives, 85 C and 1.14 V the tail, M1 and M2 have 12 mV of margin between them, and M2 is 46 mV short.
      - Serious

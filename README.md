@@ -12,44 +12,47 @@ essgmf is a fully differential fourth-order Butterworth gm-C low-pass filter wit
 
 ## Results
 
-Every figure is from one whole `signoff run signoff/essgmf.toml` (CI's run of this commit, SIGNOFF OPEN), with trim at mid-code unless a row says otherwise. The drawn integ_a2 is simulated from its extracted layout (capacitance only) and every other block from its schematic, so "extracted" below means the filter with the extracted integ_a2. The gm_cell bench holds no drawn block and is schematic. "Run" names the bench. The worst corner is the worst of tt, slow_cold and fast_hot, and the -3 dB row also crosses -40, 27 and 85 C at each corner.
+Every figure is from one whole `signoff run signoff/essgmf.toml` (CI's run of commit f75508d, SIGNOFF OPEN), with trim at mid-code unless a row says otherwise. The drawn integ_a2 is simulated from its extracted layout (capacitance only) and every other block from its schematic, so "extracted" below means the filter with the extracted integ_a2. The gm_cell bench holds no drawn block and is schematic. "Model" is the real-number model with its parameters from block benches at the same corner. "Run" names the bench. The worst corner is the worst of tt, slow_cold and fast_hot, and the -3 dB row also crosses -40, 27 and 85 C at each corner. The datasheet (doc/datasheet.md) gives the same figures as min, typical and max.
 
 | figure | specification | tt | worst corner | run | view |
 |---|---|---|---|---|---|
-| -3 dB frequency (tt over -40/27/85 C) | 0.7 to 1.4 MHz | 0.976 MHz at 27 C (0.888 to 1.083) | 0.753 MHz, slow_cold at 85 C; 1.285 MHz, fast_hot at -40 C | ac | extracted |
+| -3 dB frequency (tt over -40/27/85 C) | 0.7 to 1.4 MHz | 0.974 MHz at 27 C (0.887 to 1.080) | 0.762 MHz, slow_cold at 85 C; 1.281 MHz, fast_hot at -40 C | ac | extracted |
+| model against transistors, -3 dB frequency | at most 5% | 0.19% | 0.43%, fast_hot | model | model and extracted |
 | DC gain | -1 to +1 dB | -0.29 dB | -0.38 dB, fast_hot | ac | extracted |
 | DC gain, input common mode vcm +/- 30 mV (own row) | -1 to +1 dB | -0.34 dB | -0.42 dB, fast_hot | ac | extracted |
-| HD3, 200 mVpp differential at 200 kHz | at most -35 dBc | -51.1 dBc | -48.5 dBc, slow_cold | hd3 | extracted |
-| output noise, 1 kHz to 2 MHz, estimated from .noise | at most 300 uV rms (stretch 200) | 237 uV rms (stretch 200 missed) | tt only | noise | extracted |
-| supply power | at most 270 uW | 210.9 uW | tt only | power | extracted |
-| power-down current | at most 1 uA | 0.013 uA | 0.42 uA, fast_hot | pd | extracted |
-| wake: amplitude error from 5 us (from 2 us, from ready) | at most 1 dB | 0.003 dB (0.006, 0.006) | 0.004 dB (0.014, 0.014), slow_cold | wake | extracted |
-| wake: common-mode error from 5 us (from 2 us, from ready) | at most 10 mV | 0.23 mV (0.23, 0.23) | 0.29 mV (0.29, 0.29), slow_cold | wake | extracted |
-| qfg_rst release / ready after enable (own rows) | at most 5 us | 1.38 / 1.63 us | 1.44 / 1.69 us, slow_cold | wake | extracted |
-| two-tone rejection, 6 MHz against 200 kHz | at least 40 dB | 62.8 dB | 60.4 dB, fast_hot | function | extracted |
-| CMFB phase margin, 4 loops, gates tied and released (at trim 000 and 111, own row) | at least 45 deg | 58.7 deg (58.3) | 58.2 deg, fast_hot (57.8, fast_hot, trim 111) | cmfb | extracted |
-| integ_a2 CMFB phase margin, 10 seeds, gates tied / released (own rows, fast_hot) | at least 45 deg | | 60.4 / 70.9 deg, fast_hot | cmfb | extracted |
-| QFG node error through the release edges (10 seeds, own row) | at most 10 mV | 0.64 mV (0.51) | 0.66 mV (0.96), slow_cold | qfg | extracted |
-| one refresh from nodes 100 and 200 mV off (own row) | at most 2 mV | 0.05 mV | 0.10 mV, fast_hot | refresh | extracted |
-| start-up: output common mode 10 us after a 10 us ramp | at most 25 mV | 7.6 mV | 9.7 mV, fast_hot | startup | extracted |
+| HD3, 200 mVpp differential at 200 kHz | at most -35 dBc | -51.1 dBc | -48.4 dBc, slow_cold | hd3 | extracted |
+| output noise, 1 kHz to 2 MHz, estimated from .noise | at most 300 uV rms (stretch 200) | 248 uV rms (stretch 200 missed) | tt only | noise | extracted |
+| supply power, sequencer in Icarus | at most 270 uW | 213.1 uW | tt only | power | extracted |
+| power-down current, synthesized sequencer with its clock running | at most 1 uA | 0.017 uA | 0.64 uA, fast_hot | pd | extracted |
+| power-down: QFG gates tied and ready low (own rows) | none untied or high | none | none | pd | extracted |
+| wake: amplitude error from 5 us (from 2 us, from ready) | at most 1 dB | 0.005 dB (0.005, 0.005) | 0.007 dB (0.007, 0.007), slow_cold | wake | extracted |
+| wake: common-mode error from 5 us (from 2 us, from ready) | at most 10 mV | 0.25 mV (0.25, 0.25) | 0.25 mV (0.25, 0.25), tt | wake | extracted |
+| qfg_rst release / ready after enable (own rows) | at most 5 us | 1.44 / 1.69 us | 1.57 / 1.82 us, slow_cold | wake | extracted |
+| two-tone rejection, 6 MHz against 200 kHz | at least 40 dB | 62.9 dB | 60.4 dB, fast_hot | function | extracted |
+| CMFB phase margin, 4 loops, gates tied and released (at trim 000 and 111, own row) | at least 45 deg | 67.7 deg | 58.6 deg, fast_hot (58.3, fast_hot, trim 111) | cmfb | extracted |
+| integ_a2 CMFB phase margin, 10 seeds, gates tied / released (own rows, fast_hot) | at least 45 deg | | 60.9 / 69.3 deg, fast_hot | cmfb | extracted |
+| QFG node error through the release edges (own row with 10 seeds) | at most 10 mV | 0.49 mV (0.47) | 0.68 mV, fast_hot (0.56) | qfg | extracted |
+| one refresh from nodes 100 and 200 mV off (own row) | at most 2 mV | 0.03 mV | 0.07 mV, fast_hot | refresh | extracted |
+| start-up: output common mode 10 us after a 10 us ramp | at most 25 mV | 7.8 mV | 10.6 mV, fast_hot | startup | extracted |
 | start-up: QFG node error / ready time (own rows) | at most 10 mV / 15 us | 0.0001 mV / 13.19 us | 0.0002 mV / 13.44 us, fast_hot | startup | extracted |
-| slow power-on, 50 us ramp and RC rise (tau 5 us): QFG node error / output common mode from ready (own rows) | at most 10 / 25 mV | 0.54 / 7.7 mV | 0.55 / 9.8 mV, fast_hot | startup_slow | extracted |
-| slow power-on, 100 us ramp: QFG node error / output common mode from ready (own rows) | at most 10 / 25 mV | 3.5 / 24.1 mV | 4.0 mV, slow_cold / **74.1 mV, fast_hot (unmet)** | startup_slow | extracted |
-| supply ripple (5 mV at 0.1 to 10 MHz) and 30 mV steps: bias_ok or ready drops / QFG node error (own rows) | none / at most 10 mV | none / 5.3 mV | none / 6.8 mV, slow_cold | supply | extracted |
-| integrator DC gain (own row) | at least 30 dB | 35.9 dB | 33.5 dB, fast_hot | gm_cell | schematic |
-| saturation margins at full swing over vicm +/- 30 mV and trim 000/100/111: tail, M1, M2 (own rows) | at least 0 mV | 16.4 / 33.7 / 83.0 mV | tail 15.2 mV, slow_cold, trim 111; M1 15.9 mV, fast_hot, trim 111; M2 54.0 mV, slow_cold, trim 111 | gm_cell | schematic |
-| M1 margin with fast MOS and hot at 1.14 V, trim 000/100/111 (own row) | at least 0 mV | | 9.1 mV, fast_hot at 1.14 V, trim 111 | gm_cell | schematic |
-| input pair upper device margin over vicm +/- 30 mV and trim 000/100/111 (own row) | at least 0 mV | 61.9 mV | **-26.8 mV, fast_hot, trim 000, vicm + 30 mV (unmet, three attempts)** | gm_cell | schematic |
-| untrimmed output offset, sigma (30 seeds at tt, 10 at the others) | reported | 6.0 mV | 7.2 mV, slow_cold | offset | extracted |
-| integrator output common mode against vcm, 10 seeds (own row) | -30 to 30 mV | 0.0 to 12.2 mV | 1.9 to 14.1 mV, fast_hot | offset | extracted |
-| area, integ_a2 measured and the rest estimated | reported | 97,705 um2 | | area | drawn integ_a2 and estimate |
-| model against transistors, f3db | at most 5% | not built |  | model | model (not built) |
+| slow power-on, 50 us ramp and RC rise (tau 5 us): QFG node error / output common mode from ready (own rows) | at most 10 / 25 mV | 0.42 / 7.8 mV | 0.42 mV, tt / 10.7 mV, fast_hot | startup_slow | extracted |
+| slow power-on, 100 us ramp: QFG node error / output common mode from ready (own rows) | at most 10 / 25 mV | 0.52 / 8.0 mV | 0.68 mV, slow_cold / 10.9 mV, fast_hot | startup_slow | extracted |
+| supply at which bias_ok falls (own row) | 0.85 to 1.1 V | 0.958 V | 0.893 V, fast_hot; 1.024 V, slow_cold | model (its wake deck) | extracted |
+| supply ripple (5 mV at 0.1 to 10 MHz) and 30 mV steps: bias_ok or ready drops / QFG node error (own rows) | none / at most 10 mV | none / 2.2 mV | none / 5.0 mV, slow_cold | supply | extracted |
+| integrator DC gain (own row) | at least 30 dB | 35.7 dB | 33.5 dB, fast_hot | gm_cell | schematic |
+| saturation margins at full swing over vicm +/- 30 mV and trim 000/100/111: tail, M1, M2 (own rows) | at least 0 mV | 54.3 / 57.5 / 155.5 mV | tail 15.2 mV, M1 45.1 mV, M2 131.3 mV, all slow_cold, trim 111 | gm_cell | schematic |
+| M1 margin with fast MOS and hot at 1.14 V, trim 000/100/111 (own row) | at least 0 mV | | 43.3 mV, fast_hot at 1.14 V, trim 111 | gm_cell | schematic |
+| input pair upper device margin over vicm +/- 30 mV and trim 000/100/111 (own row) | at least 0 mV | 113.8 mV | **-26.8 mV, fast_hot, trim 000, vicm + 30 mV (unmet, three attempts)** | gm_cell | schematic |
+| untrimmed output offset, sigma (30 seeds at tt, 10 at the others) | reported | 7.2 mV | 7.7 mV, slow_cold | offset | extracted |
+| integrator output common mode against vcm, 10 seeds (own row) | -30 to 30 mV | | -0.4 to 15.3 mV over the corners, 15.3 mV at fast_hot | offset | extracted |
+| sequencer testbench around the model: failures / checks | 0 / at least 10 | 0 / 521 | | seq_tb | RTL and model |
+| sequencer reset test: unknown outputs / outputs read | 0 / at least 2 | 0 / 3 | | seq_reset | RTL |
+| sequencer flow: DRC violations after routing; setup / hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; slow 48.28 / 0.926 ns, fast 48.97 / 0.099 ns | | seq_flow | routed, RCX |
+| area, integ_a2 measured and the rest estimated | reported | 109,424 um2 (integ_a2 16,508 measured) | | area | drawn integ_a2 and estimate |
 
-On its own (signoff/integ_a2.toml, SIGNOFF PASS: DRC, LVS, extraction) the drawn integ_a2 has a unity-gain frequency of 1.763 MHz at tt, 1.663 MHz at slow_cold and 1.891 MHz at fast_hot (own row, 1.3 to 2.6 MHz, extracted). Its largest distance from an N+ area to a substrate tie is 10.35 um and its smallest space beside a wide Metal2 to Metal5 line is 2.6 um, by the project's own measurement of the GDS. The extracted integ_a2 moves the filter's -3 dB frequency at tt and 27 C from 0.979 MHz on the schematic to 0.976 MHz, by -0.32% (ac bench, `signoff sim` with and without `--schematic`).
+On its own (signoff/integ_a2.toml, SIGNOFF PASS: DRC, LVS, extraction) the drawn integ_a2 has a unity-gain frequency of 1.755 MHz at tt, 1.657 MHz at slow_cold and 1.883 MHz at fast_hot (own row, 1.3 to 2.6 MHz, extracted). Its largest distance from an N+ area to a substrate tie is 12.2 um and its smallest space beside a wide Metal2 to Metal5 line is 2.6 um, by the project's own measurement of the GDS. The extracted integ_a2 moves the filter's -3 dB frequency at tt and 27 C from 0.977 MHz on the schematic to 0.974 MHz, by -0.32% (ac bench, `signoff sim` with and without `--schematic`).
 
-Rows not met yet, and every part not built yet, are listed in `signoff/pending`. The long records (2 ms hold, refresh periods, slow ramps of 300 us and 1 ms, 100 mismatch seeds, crossings) are in doc/design_notes.md, doc/mismatch.md and doc/crossings.md.
-
-The sequencer's testbench, reset test and OpenROAD flow, with their figures, are described in doc/sequencer.md.
+Rows not met yet, and every part not built yet, are listed in `signoff/pending`. The long records (2 ms hold, refresh periods, slow ramps, 100 mismatch seeds, crossings, the model's HD3 against amplitude, trim sweep and dynamic range) are in doc/design_notes.md, doc/mismatch.md, doc/crossings.md and doc/model.md.
 
 ## Pins
 

@@ -578,3 +578,18 @@ The node that ngspice names moved from en to bias_ok when en was made a source, 
 ## seq_tb after the supply level
 
 The first whole run after the supply level was merged failed seq_bench at tt with 3 failures (CI run of commit 1681be5). seq_tb lowers vdd to 0.95 V and expects the model's bias_ok to fall, and the model's default vdd_min was still 0.49 V, the level that the model bench measured on the transistors before the supply level was added. The model's defaults are now the tt figures of the model bench on the present circuit (vdd_min 0.958 V), and seq_tb lowers vdd to 0.90 V, so the check no longer rests on a margin of a few mV. seq_tb then printed 521 checks and 0 failures (`signoff sim`, tt, RTL with the model).
+
+## make ramps on the present circuit
+
+`make ramps` was run whole once on commit 8f27ae5 (the supply level on bias_ok, the loads of the crossing fix and the sequencer's power switch together; its circuit is that of f75508d), each corner's two ramps in parallel. Every ramp meets the startup_slow rows' 10 mV for the QFG nodes and 25 mV for the output common mode from ready, so slow_ramp_cm has left signoff/pending.
+
+| make ramps, schematic with integ_a2 extracted | release at vdd | nodes from ready | output cm from ready |
+|---|---|---|---|
+| 300 us ramp, tt | 0.971 V | 0.42 mV | 7.9 mV |
+| 300 us ramp, slow_cold | 1.037 V | 0.38 mV | 4.9 mV |
+| 300 us ramp, fast_hot | 0.903 V | 0.40 mV | 10.7 mV |
+| 1 ms ramp, tt | 0.967 V | 0.42 mV | 7.8 mV |
+| 1 ms ramp, slow_cold | 1.032 V | 0.38 mV | 4.8 mV |
+| 1 ms ramp, fast_hot | 0.899 V | 0.40 mV | 10.6 mV |
+
+The release now comes at the supply level whatever the ramp's length, so the figures hardly move from the 100 us ramp of the CI rows. Before the supply level, on the same cells as the bias replicas of "Tail and load headroom", the 1 ms ramp gave 30.3 mV at tt, 26.3 mV at slow_cold and 74.3 mV at fast_hot with the release at 0.60 to 0.66 V (the rerun whose 1 ms runs ended after its session, repeated once).

@@ -54,27 +54,27 @@ The `model` bench (benches/model/model.py, a command bench in signoff/essgmf.tom
 
 tau_bias comes from the time at which bias_ok rises, taken as the moment the bias reaches ok_frac = 0.8, because the bias comparator trips at 75 to 80% of the tail current. The supply current overshoots while the nodes charge, so it could not time the bias. tau_cm is solved so that the model's common mode reaches 90% of its way at the time the transistors' does. step_rel is the larger common-mode excursion, with its sign, in the 1 us after the release. vdd_min is the supply at which the transistors' bias_ok falls below half of vdd.
 
-Figures of the `model` bench (`signoff sim signoff/essgmf.toml model --corner CORNER`, trim 100, model parameters from the schematic gm_cell, cmfb and bias and the extracted integ_a2):
+Figures of the `model` bench in CI's whole run of commit f75508d (trim 100, model parameters from the schematic gm_cell, cmfb and bias and the extracted integ_a2):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Gm (uS) | 15.62 | 16.16 | 15.17 |
-| Go (uS) | 0.1255 | 0.0896 | 0.1598 |
+| Go (uS) | 0.1274 | 0.0955 | 0.1609 |
 | a3 (1/V^2) | 0.631 | 0.775 | 0.540 |
 | gm_trim (% per code) | 1.64 | 1.59 | 1.69 |
-| C of integ_a1, integ_a2 (pF) | 4.631, 1.440 | 5.086, 1.571 | 4.176, 1.310 |
-| C of integ_b1, integ_b2 (pF) | 1.920, 3.285 | 2.106, 3.581 | 1.735, 2.989 |
-| v_cm, v_out (V) | 0.660, 0.668 | 0.678, 0.683 | 0.643, 0.652 |
-| tau_bias (us) | 0.111 | 0.124 | 0.097 |
-| tau_cm (us) | 0.149 | 0.185 | 0.127 |
-| step_rel (mV) | -0.009 | -0.006 | -0.009 |
-| QFG drift (mV/us) | 0.012 | 0.003 | 0.042 |
-| vdd_min (V) | 0.490 | 0.607 | 0.389 |
-| i_on (uA) | 175.7 | 159.9 | 188.8 |
-| i_pd (uA) | 0.013 | 0.0002 | 0.416 |
-| v_out_pd, v_cm_pd (mV) | 2.9, 0.0 | 9.2, 0.0 | 5.5, 1.1 |
+| C of integ_a1, integ_a2 (pF) | 4.637, 1.446 | 5.092, 1.577 | 4.181, 1.316 |
+| C of integ_b1, integ_b2 (pF) | 1.926, 3.291 | 2.111, 3.587 | 1.740, 2.994 |
+| v_cm, v_out (V) | 0.660, 0.668 | 0.678, 0.682 | 0.643, 0.653 |
+| tau_bias (us) | 0.127 | 0.226 | 0.097 |
+| tau_cm (us) | 0.113 | 0.080 | 0.104 |
+| step_rel (mV) | -0.013 | -0.010 | -0.012 |
+| QFG drift (mV/us) | 0.013 | 0.003 | 0.034 |
+| vdd_min (V) | 0.958 | 1.024 | 0.893 |
+| i_on (uA) | 177.6 | 161.4 | 191.3 |
+| i_pd (uA) | 0.017 | 0.0002 | 0.605 |
+| v_out_pd, v_cm_pd (mV) | 16.9, 0.0 | 4.2, 0.0 | 27.5, 1.1 |
 
-The bias_ok delay is ok_frac's share of tau_bias, 0.18 us at tt, 0.20 us at slow_cold and 0.16 us at fast_hot (model). The phase of Gm at 1 MHz is -0.2 deg at every corner (cell deck, schematic), so the model leaves it out.
+The bias_ok delay is ok_frac's share of tau_bias, 0.20 us at tt, 0.36 us at slow_cold and 0.16 us at fast_hot (model). i_pd is the analog power-down current of the wake deck, which holds the sequencer in Icarus, so the pd bench's figure with the synthesized sequencer is higher at fast_hot. The phase of Gm at 1 MHz is -0.2 deg at every corner (cell deck, schematic), so the model leaves it out.
 
 ## Model against the transistors
 
@@ -82,13 +82,15 @@ The `model` bench also runs the whole filter's ac deck (benches/ac.sp, with its 
 
 | corner | f3db, model | f3db, extracted | error | DC gain, model | DC gain, extracted |
 |---|---|---|---|---|---|
-| tt, 27 C | 0.9745 MHz | 0.9764 MHz | 0.19% | -0.281 dB | -0.289 dB |
-| slow_cold, -40 C | 0.9232 MHz | 0.9238 MHz | 0.06% | -0.194 dB | -0.200 dB |
-| fast_hot, 85 C | 1.0431 MHz | 1.0476 MHz | 0.43% | -0.370 dB | -0.378 dB |
+| tt, 27 C | 0.9723 MHz | 0.9742 MHz | 0.19% | -0.286 dB | -0.293 dB |
+| slow_cold, -40 C | 0.9207 MHz | 0.9214 MHz | 0.08% | -0.207 dB | -0.211 dB |
+| fast_hot, 85 C | 1.0408 MHz | 1.0453 MHz | 0.43% | -0.373 dB | -0.382 dB |
 
-"Extracted" is the filter with integ_a2 from its extracted layout and every other block from its schematic. Each corner's run takes about 40 s on one core.
+"Extracted" is the filter with integ_a2 from its extracted layout and every other block from its schematic (CI's whole run of commit f75508d). Each corner's run takes about 40 s on one core.
 
 ## Records
+
+The records below were run once on the circuit of commit f75508d (the loads of the crossing fix, the supply level on bias_ok and the sequencer's power switch): `make curves` for HD3 against amplitude, and `make trim-sweep` and `make model-dr` in a clone of that commit.
 
 ### HD3 against amplitude
 
@@ -96,17 +98,17 @@ The `model` bench also runs the whole filter's ac deck (benches/ac.sp, with its 
 
 | input (mVpp) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 100 | -63.0 dBc | -60.6 dBc | -65.1 dBc |
+| 100 | -62.9 dBc | -60.5 dBc | -65.0 dBc |
 | 200 | -50.8 dBc | -48.4 dBc | -52.9 dBc |
-| 314 | -42.8 dBc | -40.3 dBc | -45.0 dBc |
+| 314 | -42.8 dBc | -40.3 dBc | -44.9 dBc |
 | 418 | -37.6 dBc | -35.1 dBc | -39.8 dBc |
-| 459 | -35.9 dBc | -33.3 dBc | -38.0 dBc |
-| 505 | -34.1 dBc | -31.5 dBc | -36.3 dBc |
-| 556 | -32.2 dBc | -29.6 dBc | -34.5 dBc |
-| input for -35 dBc | 481 mVpp | 419 mVpp | 541 mVpp |
-| output for -35 dBc | 464 mVpp | 409 mVpp | 516 mVpp |
+| 459 | -35.8 dBc | -33.3 dBc | -38.0 dBc |
+| 505 | -34.0 dBc | -31.4 dBc | -36.2 dBc |
+| 556 | -32.2 dBc | -29.6 dBc | -34.4 dBc |
+| input for -35 dBc | 480 mVpp | 419 mVpp | 540 mVpp |
+| output for -35 dBc | 463 mVpp | 408 mVpp | 515 mVpp |
 
-All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.5 dBc at slow_cold and -52.6 dBc at fast_hot (`signoff sim` of the hd3 bench at each corner, extracted), against -50.8, -48.4 and -52.9 dBc from the model. The model keeps its cubic at every amplitude, so it says nothing about clipping above the swings in the table.
+All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.4 dBc at slow_cold and -52.6 dBc at fast_hot (CI's whole run of commit f75508d, extracted), against -50.8, -48.4 and -52.9 dBc from the model. The model keeps its cubic at every amplitude, so it says nothing about clipping above the swings in the table.
 
 ### Trim sweep
 
@@ -114,16 +116,16 @@ All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.5 dB
 
 | trim | f3db at tt, 27 C (MHz) | f3db at slow_cold, -40 C (MHz) | f3db at fast_hot, 85 C (MHz) | DC gain at tt (dB) |
 |---|---|---|---|---|
-| 000 | 0.9074 / 0.9097 | 0.8615 / 0.8622 | 0.9694 / 0.9728 | -0.262 / -0.272 |
-| 001 | 0.9255 / 0.9274 | 0.8781 / 0.8789 | 0.9892 / 0.9931 | -0.267 / -0.276 |
-| 010 | 0.9427 / 0.9447 | 0.8939 / 0.8944 | 1.0081 / 1.0118 | -0.271 / -0.280 |
-| 011 | 0.9589 / 0.9612 | 0.9089 / 0.9100 | 1.0260 / 1.0297 | -0.276 / -0.284 |
-| 100 | 0.9745 / 0.9764 | 0.9232 / 0.9238 | 1.0431 / 1.0476 | -0.281 / -0.289 |
-| 101 | 0.9893 / 0.9915 | 0.9368 / 0.9373 | 1.0595 / 1.0634 | -0.286 / -0.293 |
-| 110 | 1.0035 / 1.0059 | 0.9497 / 0.9508 | 1.0752 / 1.0791 | -0.292 / -0.297 |
-| 111 | 1.0171 / 1.0191 | 0.9622 / 0.9630 | 1.0903 / 1.0949 | -0.297 / -0.301 |
+| 000 | 0.9052 / 0.9074 | 0.8592 / 0.8598 | 0.9669 / 0.9705 | -0.269 / -0.278 |
+| 001 | 0.9233 / 0.9252 | 0.8759 / 0.8766 | 0.9869 / 0.9907 | -0.273 / -0.282 |
+| 010 | 0.9405 / 0.9424 | 0.8916 / 0.8920 | 1.0057 / 1.0096 | -0.277 / -0.286 |
+| 011 | 0.9567 / 0.9591 | 0.9065 / 0.9074 | 1.0236 / 1.0274 | -0.282 / -0.290 |
+| 100 | 0.9723 / 0.9742 | 0.9207 / 0.9214 | 1.0408 / 1.0453 | -0.286 / -0.293 |
+| 101 | 0.9871 / 0.9893 | 0.9343 / 0.9347 | 1.0572 / 1.0612 | -0.290 / -0.297 |
+| 110 | 1.0013 / 1.0038 | 0.9474 / 0.9481 | 1.0729 / 1.0768 | -0.294 / -0.300 |
+| 111 | 1.0150 / 1.0170 | 0.9598 / 0.9606 | 1.0880 / 1.0926 | -0.298 / -0.304 |
 
-The model is within 0.43% of the transistors at every code and corner. Against code 100, the codes move the -3 dB frequency (extracted) by -6.8 to +4.4% at tt, -6.7 to +4.2% at slow_cold and -7.1 to +4.5% at fast_hot, in steps of 1.3 to 1.9% of the code-100 figure. That is wider than the +/- 3% in the budget table of the architecture. The DC gain stays between -0.389 and -0.184 dB (extracted) over all codes and corners.
+The model is within 0.43% of the transistors at every code and corner. Against code 100, the codes move the -3 dB frequency (extracted) by -6.9 to +4.4% at tt, -6.7 to +4.3% at slow_cold and -7.1 to +4.5% at fast_hot, in steps of 1.3 to 1.9% of the code-100 figure. That is wider than the +/- 3% in the budget table of the architecture. The DC gain stays between -0.390 and -0.194 dB (extracted) over all codes and corners.
 
 ### Noise-limited dynamic range
 
@@ -131,8 +133,8 @@ The model is within 0.43% of the transistors at every code and corner. Against c
 
 | corner | output swing for -35 dBc (model) | output noise, 1 kHz to 2 MHz (extracted) | dynamic range |
 |---|---|---|---|
-| tt | 464 mVpp | 237 uV rms | 56.8 dB |
-| slow_cold | 409 mVpp | 213 uV rms | 56.6 dB |
-| fast_hot | 516 mVpp | 258 uV rms | 57.0 dB |
+| tt | 463 mVpp | 248 uV rms | 56.4 dB |
+| slow_cold | 408 mVpp | 223 uV rms | 56.2 dB |
+| fast_hot | 515 mVpp | 272 uV rms | 56.5 dB |
 
-The swing falls at slow_cold with the larger third-order term of the cell (0.775 against 0.631 1/V^2 at tt), and the noise falls with it, so the range moves by less than 0.4 dB over the corners.
+The swing falls at slow_cold with the larger third-order term of the cell (0.775 against 0.631 1/V^2 at tt), and the noise falls with it, so the range moves by less than 0.3 dB over the corners.

@@ -1,0 +1,168 @@
+# essgmf datasheet
+
+essgmf is a fully differential fourth-order Butterworth gm-C low-pass filter with a 1 MHz cutoff for the low-IF baseband of a duty-cycled 2.4 GHz receiver on IHP SG13G2. Two biquads (Q = 0.541 and 1.307) of four identical transconductors set the poles. Each transconductor is a degenerated nMOS pair whose pMOS loads are self-cascodes with a quasi-floating-gate (QFG) upper device, which raises the integrators' DC gain at a low supply. A 16 MHz sequencer (essgmf_seq) holds the QFG gates at their bias while the filter wakes, releases them, asserts ready, and refreshes them while the filter runs. The filter settles within 5 us of enable and draws under 1 uA in power-down.
+
+```
+           biquad_a (Q = 0.541)                          biquad_b (Q = 1.307)
+ inp/inn -> integ_a1 -----------> integ_a2 ---------> integ_b1 -----------> integ_b2 -> outp/outn
+              ^   (gm_in, gm_fb)     |  ^ (gm_fwd,       ^   (gm_in, gm_fb)    |  ^
+              +------- -1 -----------+  +- gm_damp)      +------- -1 ----------+  +- gm_damp
+ iref, en, trim -> bias -> vbn, vcm, vqb, bias_ok -> essgmf_seq (clk) -> qfg_rst -> drivers -> rst, rstb
+```
+
+## Sources of the figures
+
+Every figure below names its run and its view:
+
+- **extracted**: the whole filter with the drawn integ_a2 from its extracted layout (capacitance only) and every other block from its schematic, from CI's whole `signoff run signoff/essgmf.toml` of commit f75508d. This is the view of the specification's -3 dB row.
+- **schematic**: a block bench that holds no drawn block (the gm_cell bench), from the same run.
+- **model**: the real-number model (model/essgmf_model.sv) with parameters from block benches at the same corner, from the model bench of the same CI run or from the make targets named in the row (recorded in doc/model.md).
+
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 85 C, fast passives). The -3 dB frequency also crosses -40, 27 and 85 C at each corner. Trim is 100 unless a row says otherwise.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| inp, inn | in | common mode vcm +/- 30 mV, 200 mVpp differential nominal |
+| outp, outn | out | common mode vcm, load up to 0.5 pF per side |
+| vcm | out | common-mode reference for the stage ahead, 1 MOhm load at most |
+| iref | in | 10 uA into the IP, opened in power-down |
+| en | in | 1 enables, CMOS at vdd |
+| clk | in | 16 MHz to the sequencer, must run whenever en is high |
+| trim2..0 | in | static, 100 is nominal |
+| ready | out | 1 once the output is settled |
+| bias_ok | out | 1 once the tails carry about 80% of their current, the supply is above its level and no longer rising faster than about 25 mV/us |
+| vdd, vss | supply | 1.14 to 1.32 V |
+
+## Operating conditions
+
+| condition | min | typ | max |
+|---|---|---|---|
+| supply vdd | 1.14 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 85 C |
+| reference current iref | | 10 uA | |
+| clock | | 16 MHz | |
+| input common mode | vcm - 30 mV | vcm | vcm + 30 mV |
+| output load per side | | | 0.5 pF |
+
+en may be tied to vdd. bias_ok then waits for the supply to pass its level (0.90 V at fast_hot, 0.97 V at tt and 1.03 V at slow_cold, by a dc sweep of the bias block, schematic) and for the supply's slope to fall under about 25 mV/us, so the QFG gates are released only once the supply is nearly up. Linear power-on ramps of 10, 50 and 100 us and an RC rise with tau = 5 us are judged at every corner (the specification's startup row and the project's startup_slow rows), and ramps of 300 us and 1 ms were run once at every corner (`make ramps`, at most 10.7 mV of output common mode and 0.42 mV on the QFG nodes from ready, schematic with integ_a2 extracted). Slower ramps have not been simulated.
+
+## Characteristics
+
+Min and max are over tt, slow_cold and fast_hot (and over -40, 27 and 85 C for the -3 dB frequency), typical is tt at 27 C. All are from CI's whole run of commit f75508d unless the run says otherwise.
+
+| parameter | conditions | min | typ | max | unit | specification | view | run |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency | trim 100 | 0.762 | 0.974 | 1.281 | MHz | 0.7 to 1.4 | extracted | ac |
+| model against transistors, -3 dB frequency | each corner at its own temperature | 0.08 | 0.19 | 0.43 | % | at most 5 | model | model |
+| DC gain | 10 Hz | -0.38 | -0.29 | -0.21 | dB | -1 to 1 | extracted | ac |
+| DC gain | input common mode vcm +/- 30 mV | -0.42 | -0.34 | -0.16 | dB | -1 to 1 | extracted | ac |
+| integrator DC gain, 2 Gm R | one gm_cell with its bias and CMFB | 33.5 | 35.7 | 38.5 | dB | at least 30 (own) | schematic | gm_cell |
+| HD3 | 200 mVpp differential at 200 kHz | -52.6 | -51.1 | -48.4 | dBc | at most -35 | extracted | hd3 |
+| output noise | differential, 1 kHz to 2 MHz, estimated from .noise | | 248 | | uV rms | at most 300 (200 stretch) | extracted | noise, tt only |
+| two-tone rejection | equal 200 kHz and 6 MHz tones | 60.4 | 62.9 | 65.0 | dB | at least 40 | extracted | function |
+| untrimmed output offset, sigma | inputs at vcm, 30 seeds at tt and 10 at the others | 6.3 | 7.2 | 7.7 | mV | reported | extracted | offset |
+| integrator output common mode against vcm | 10 seeds, every integrator | -0.4 | | 15.3 | mV | -30 to 30 (own) | extracted | offset |
+| CMFB phase margin | four loops, gates tied and released, trim 000, 100 and 111 | 58.3 | 67.7 | 78.0 | deg | at least 45 | extracted | cmfb |
+| supply power | enabled and settled, vdd and iref pins, sequencer in Icarus | | 213.1 | | uW | at most 270 | extracted | power, tt only |
+| power-down current | vdd and iref pins, synthesized sequencer with its clock running | 0.017 | 0.017 | 0.64 | uA | at most 1 | extracted | pd |
+| qfg_rst release after enable | | 1.38 | 1.44 | 1.57 | us | at most 5 (own) | extracted | wake |
+| ready after enable | | 1.63 | 1.69 | 1.82 | us | at most 5 (own) | extracted | wake |
+| amplitude error from 5 us after enable | 200 kHz tone | 0.003 | 0.005 | 0.007 | dB | at most 1 | extracted | wake |
+| common-mode error from 5 us after enable | 200 kHz tone | 0.23 | 0.25 | 0.25 | mV | at most 10 | extracted | wake |
+| amplitude / common-mode error from ready | 200 kHz tone | 0.003 / 0.23 | 0.005 / 0.25 | 0.007 / 0.25 | dB / mV | at most 1 / 10 (own) | extracted | wake |
+| QFG node error through the release edges | edges 50 ps to 5 ns, skew -1 to 1 ns | 0.14 | 0.49 | 0.68 | mV | at most 10 | extracted | qfg |
+| QFG node error after one refresh | nodes started 100 and 200 mV off | 0.016 | 0.028 | 0.069 | mV | at most 2 (own) | extracted | refresh |
+| output common mode after power-on | 10 us ramp, 10 us later | 4.6 | 7.8 | 10.6 | mV | at most 25 | extracted | startup |
+| ready after the start of a 10 us power-on ramp | en tied to vdd | 12.94 | 13.19 | 13.44 | us | at most 15 (own) | extracted | startup |
+| output common mode from ready, slow power-on | 50 us ramp, RC rise with tau = 5 us and 100 us ramp | 4.6 | 8.0 | 10.9 | mV | at most 25 (own) | extracted | startup_slow |
+| QFG node error from ready, slow power-on | same runs | 0.32 | 0.52 | 0.68 | mV | at most 10 (own) | extracted | startup_slow |
+| supply at which bias_ok falls | falling supply, filter running | 0.893 | 0.958 | 1.024 | V | 0.85 to 1.1 (own) | extracted | model (its wake deck) |
+| QFG node error under supply ripple and steps | 5 mV at 0.1, 1 and 10 MHz, 30 mV steps; bias_ok and ready never fall | 1.9 | 2.2 | 5.0 | mV | at most 10 (own) | extracted | supply |
+| integ_a2 unity-gain frequency | integ_a2 alone | 1.657 | 1.755 | 1.883 | MHz | 1.3 to 2.6 (own) | extracted | integ_a2 sign-off |
+
+"Own" marks a row of the project's own in signoff/essgmf.toml rather than a limit of the specification. Margins of every device in the gm_cell over the input common-mode range and trim codes are in the README's results table.
+
+## Wake, ready and power-down
+
+With en high the bias starts, and bias_ok rises once the tails carry about 80% of their current and the supply is above its level. The sequencer leaves reset two clocks later, releases the QFG gates after 18 more clocks and raises ready 4 clocks after the release. After each release it ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 32 refreshes, and from 3.02 ms after the release ties the nodes for 16 clocks in every 1024. en falling turns everything off at once, with qfg_rst high and ready low. A clock absent from enable on leaves the QFG gates tied and ready low, and the filter still works in that state.
+
+| step | clocks | time at 16 MHz |
+|---|---|---|
+| synchroniser after en and bias_ok are both high | 2 | 0.125 us |
+| QFG gates released (qfg_rst falls) | 18 more | 1.25 us after bias_ok |
+| ready rises | 4 after the release | 1.5 us after bias_ok |
+| refresh width | 16 | 1.0 us |
+| refresh period after the release | 24, doubling after every 32 refreshes | 1.5 us at first |
+| settled refresh period | 1024, from 3.02 ms after the release | 64 us |
+
+In the whole filter (wake bench, extracted) the release comes 1.38 to 1.57 us and ready 1.63 to 1.82 us after enable, so bias_ok rises about 0.2 us after enable. ready is gated by en and bias_ok on the always-on supply, and the QFG gates are tied whenever either is low, so an unpowered sequencer cannot open them.
+
+In power-down the sequencer's supply is opened by a header switch (seq_supply), so its leakage and its clock gate's toggling do not count. The pd bench holds the synthesized sequencer as the kit's transistor cells with the 16 MHz clock running.
+
+The sequencer is described in doc/sequencer.md. Its flow figures come from the seq_flow bench (stock ORFS on sg13g2_stdcell, routed, RCX parasitics, slow and fast corners with a 5% derate).
+
+## Trim
+
+The three trim pins scale the tail current and with it Gm, in steps of 1.3 to 1.9% of the code-100 -3 dB frequency (`make trim-sweep`, model and extracted, each code with its own block benches).
+
+| trim | tt, 27 C | slow_cold, -40 C | fast_hot, 85 C |
+|---|---|---|---|
+| 000 | 0.907 MHz (-6.9%) | 0.860 MHz (-6.7%) | 0.971 MHz (-7.1%) |
+| 001 | 0.925 MHz (-5.0%) | 0.877 MHz (-4.9%) | 0.991 MHz (-5.2%) |
+| 010 | 0.942 MHz (-3.3%) | 0.892 MHz (-3.2%) | 1.010 MHz (-3.4%) |
+| 011 | 0.959 MHz (-1.5%) | 0.907 MHz (-1.5%) | 1.027 MHz (-1.7%) |
+| 100 | 0.974 MHz (code 100) | 0.921 MHz (code 100) | 1.045 MHz (code 100) |
+| 101 | 0.989 MHz (+1.5%) | 0.935 MHz (+1.4%) | 1.061 MHz (+1.5%) |
+| 110 | 1.004 MHz (+3.0%) | 0.948 MHz (+2.9%) | 1.077 MHz (+3.0%) |
+| 111 | 1.017 MHz (+4.4%) | 0.961 MHz (+4.3%) | 1.093 MHz (+4.5%) |
+
+The figures are extracted, each at the corner's own temperature. The model follows them within 0.43% at every code and corner, and the DC gain stays between -0.39 and -0.19 dB. Against code 100 the trim reaches -7.1 to +4.5% of the -3 dB frequency, so it can pull the slowest crossing of the -3 dB row (0.762 MHz at slow_cold and 85 C) up by about 4%, and the fastest (1.281 MHz at fast_hot and -40 C) down by about 7%.
+
+## Linearity and dynamic range
+
+HD3 at 200 kHz rises by about 12 dB for every doubling of the input, as a cubic term does (`make model-hd3`, model). The model's HD3 at 200 mVpp agrees with the hd3 bench within 0.3 dB at every corner.
+
+| corner | input for -35 dBc HD3 | output swing for -35 dBc HD3 | output noise, 1 kHz to 2 MHz | dynamic range |
+|---|---|---|---|---|
+| tt | 480 mVpp | 463 mVpp | 248 uV rms | 56.4 dB |
+| slow_cold | 419 mVpp | 408 mVpp | 223 uV rms | 56.2 dB |
+| fast_hot | 540 mVpp | 515 mVpp | 272 uV rms | 56.5 dB |
+
+The swings are from the model (`make model-hd3`, `make model-dr`) and the noise from the noise bench's deck at each corner (extracted, estimated from .noise). The dynamic range is the rms of the swing over the rms noise. The model keeps its cubic term at every amplitude, so it does not show clipping.
+
+## Curves
+
+All curves are drawn by doc/plots/plot_curves.py from the runs of `make curves`, and the PNGs are generated.
+
+| curve | source |
+|---|---|
+| ![frequency response](plots/response.png) | ac bench at each corner's own temperature, extracted |
+| ![wake](plots/wake.png) | wake bench at each corner, enable at 1 us, extracted |
+| ![noise](plots/noise.png) | noise bench at tt, estimated from .noise, extracted |
+| ![HD3 against amplitude](plots/hd3.png) | `make model-hd3`, model |
+
+## Layout
+
+integ_a2 is drawn from the kit's generated devices by a Magic script (layout/integ_a2.tcl), and passes DRC, LVS and extraction in its own sign-off (signoff/integ_a2.toml, SIGNOFF PASS). The other three integrators, the bias and the drivers are not drawn yet, so the IP's area is an estimate. The estimate leaves out the sequencer (routed by its flow, beside the IP) and its supply switch with 2 pF of decoupling (seq_supply).
+
+| block | area | source |
+|---|---|---|
+| integ_a2 | 16,508 um2 | measured from its GDS |
+| the rest of the IP | 92,916 um2 | estimated from the netlists |
+| total | 109,424 um2 | area bench, reported |
+
+By the project's own measurement of the GDS, the largest distance from an N+ area outside a well to a substrate tie is 12.2 um and the smallest space beside a wide Metal2 to Metal5 line is 2.6 um. The kit's DRC judges both rules. The extracted integ_a2 moves the filter's -3 dB frequency at tt and 27 C by -0.32% against the schematic (0.977 to 0.974 MHz, ac bench).
+
+![integ_a2 layout](integ_a2_layout.png)
+
+## Not met
+
+Every item below is listed in signoff/pending and printed by CI.
+
+- **Input pair's upper device at fast_hot.** Its saturation margin (a row of the project's own) is -26.8 mV at fast_hot with trim 000 and the input common mode 30 mV high (gm_cell bench, schematic). With equal input and output common modes, the two devices of a pair side need about 0.41 V there and have 0.32 V, and three attempts (an upper device of W/L 12 and 4, and a cascode gated from vcm) traded the margin for integrator gain, HD3 or DC-gain spread (design notes). The filter's rows at fast_hot still hold: the DC gain is -0.42 dB with the input 30 mV off vcm, and HD3 is -52.6 dBc with the input at vcm.
+- **Clock power in the supply power.** The power bench holds the sequencer in Icarus, because ngspice stops with "timestep too small" in the kit's flip-flops once they toggle (thirteen solver and bench settings tried, design notes). A partial run of the synthesized sequencer alone gave 12.1 uW at tt, which would put the supply power near 225 uW against 270 uW. That figure is an estimate from a window shorter than a refresh period.
+- **Output noise stretch.** 248 uV rms at tt against the 200 uV stretch (the 300 uV limit is met). The M1 loads dominate the noise factor of 8.8, and their doubled width for the low-supply headroom added 11 uV. No attempt on the stretch has been made.
+
+The sequencer's power-up on its switched supply was seen only in trial runs at tt and fast_hot, for the same reason as the clock power. In power-down the pd bench shows the QFG gates tied and ready low at every corner.
