@@ -593,3 +593,13 @@ The first whole run after the supply level was merged failed seq_bench at tt wit
 | 1 ms ramp, fast_hot | 0.899 V | 0.40 mV | 10.6 mV |
 
 The release now comes at the supply level whatever the ramp's length, so the figures hardly move from the 100 us ramp of the CI rows. Before the supply level, on the same cells as the bias replicas of "Tail and load headroom", the 1 ms ramp gave 30.3 mV at tt, 26.3 mV at slow_cold and 74.3 mV at fast_hot with the release at 0.60 to 0.66 V (the rerun whose 1 ms runs ended after its session, repeated once).
+
+## Output noise against the 200 uV stretch: longer M1
+
+The output noise is 248 uV at tt against the 200 uV stretch (CI's run of f75508d, extracted), and the gm_cell bench gives a noise factor of 8.8 with 96.7 nV/sqrt(Hz) at the input of one cell (tt, schematic). The M1 loads dominate, because their noise current reaches the output undivided while the degenerated pair's Gm (15.6 uS) is well under M1's own gm. Scaling the capacitors and Gm together would need about 1.54 times the filter's current for 200 uV, which the 270 uW row does not allow. The levers are a lower gm for M1 at the same current, or less degeneration with larger capacitors. Trials in a scratch copy, none kept:
+
+- M1 from 16u/2u to 16u/4u in the gm_cell and in the vqb replica (48u/4u): noise factor 5.25 and 74.7 nV/sqrt(Hz) (gm_cell bench, tt, schematic), and 219.6 uV at the filter's output (noise bench, tt, schematic). Integrator gain 36.8 / 40.4 / 34.1 dB and every margin row met at tt, slow_cold and fast_hot except pair_saturation, which stays at -26.8 mV. At slow MOS, fast passives, 85 C and 1.14 V M2 falls to -65.1 mV while M1 has 103.7 mV, so the vqb shift would have to be re-centred (the two together have 38.6 mV there, against 34 mV with the present loads).
+- The degeneration resistor halved in length (Gm 19.7 uS): noise factor 7.45 and 79.1 nV/sqrt(Hz) (gm_cell bench, tt, schematic). The filter would need its capacitors 26% larger for the same cutoff, which was not tried.
+- M1 at 16u/6u: the noise bench gave 73.5 uV at tt, a figure far under the kT/C floor of these capacitors, so the operating point of that copy must have failed. It was not examined further.
+
+The first trial is the way to the stretch. It needs the vqb shift re-centred for the crossing, the drawn integ_a2 changed (M1 is inside it) and every row rerun, and a second step (a longer M1 still, or less degeneration with larger capacitors) to reach 200 uV. noise_200uv stays listed.
