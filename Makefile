@@ -44,15 +44,13 @@ ramps: rtl layout
 	done; exit $$status
 
 # the datasheet's curves (doc/plots), drawn from the benches at their corners
-curves: rtl layout
+# (HD3 against amplitude comes from the model-hd3 record)
+curves: rtl layout model-hd3
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) ac --corner $$corner --out build/curves/ac-$$corner || status=1; \
 	  $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/curves/wake-$$corner || status=1; \
 	done; \
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/curves/noise-tt || status=1; \
-	for corner in tt slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/curves/model-hd3-$$corner || status=1; \
-	done; \
 	exit $$status
 	$(PYTHON) doc/plots/plot_curves.py build/curves doc/plots
 
@@ -66,7 +64,7 @@ MODEL_CORNERS := tt slow_cold fast_hot
 # HD3 at 200 kHz against amplitude, up to -35 dBc
 model-hd3: rtl layout
 	@status=0; for corner in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/model-hd3/$$corner || status=1; \
+	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/curves/model-hd3-$$corner || status=1; \
 	done; exit $$status
 
 # model and transistor -3 dB frequency and dc gain at every trim code, each from block
