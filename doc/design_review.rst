@@ -20,23 +20,23 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 2
      - Gate tunnelling, not vqb, sets a released QFG node's DC, so the QFG shift drifts and an .op with the switches open starts from a leaked point.
      - Serious
-     - M2 is 4u/0.5u (2 um2), C_T is 0.62 pF, the sequencer refreshes every node for one clock in 1024, and every .op-based bench runs with qfg_rst high. The CMFB loop's released state comes from a transient.
-     - gm_cell bench prints M2's gate current and the drift (0.04 mV/us at fast_hot); cmfb bench, whose released state comes from a transient with tone injection (cmfb_pm row); qfg bench (qfg_hold row). ``make hold`` runs the 2 ms hold at fast_hot and slow_cold with the refresh off and on (recorded in the design notes).
+     - M2 is 11u/0.18u (2 um2 of gate) and C_T is 0.62 pF at tt (gm_cell bench). After the release the sequencer ties every node to vqb for 16 clocks in each refresh period, which starts at 24 clocks, doubles after every 32 refreshes and stays at 1024 from 3.02 ms on. Every .op-based bench runs with qfg_rst high, and the CMFB loop's released state comes from a transient.
+     - gm_cell bench prints M2's gate current and the drift (0.013 mV/us at tt, 0.034 mV/us at fast_hot and 0.052 mV/us at fast_hot with 1.14 V, schematic); cmfb bench, whose released state comes from a transient with tone injection (cmfb_pm row); qfg bench (qfg_hold row). ``make hold`` runs the 2 ms hold at fast_hot and slow_cold with the refresh off and on (recorded in the design notes).
    * - 3
      - Input pairs in triode at fast_hot, because the input device's VDS equals its VGS and the signal takes about 0.1 V of it.
      - Serious
      - Input devices in moderate inversion with vcm from a replica of one pair side and its tail, and the input common-mode range narrowed to vcm +/- 30 mV.
-     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row over vicm -30, 0, +30 mV and trim 000, 100, 111: -26.8 mV at fast_hot, trim 000, vicm +30 mV, pending after three recorded attempts); hd3 rows; dc_gain_input_cm row.
+     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row over vicm -30, 0, +30 mV and trim 000, 100, 111: -26.8 mV at fast_hot, trim 000, vicm +30 mV, out of reach after three recorded attempts and still listed); hd3_pair_worst and dc_gain_pair_worst rows at that point (-49.3 dBc and -0.33 dB); hd3 rows; dc_gain_input_cm row.
    * - 4
      - The noise sizing rule (tail and load gm at most 2 Gm) needed 0.3 to 0.38 V of saturation voltage, which the headroom cannot give.
      - Serious
-     - Rule dropped. Tails 16u/2u (VDSsat 0.125 V at tt), M1 8u/2u (0.19 V), M2 4u/0.5u (0.16 V), with vqb set so that M1 and M2 keep 33 mV or more at every corner at full swing.
+     - Rule dropped. Tails 16u/2u with two fingers (VDSsat 0.125 V at tt), M1 16u/2u with two fingers (0.159 V) and M2 11u/0.18u (0.128 V), with vqb set so that M1 and M2 keep their margins at every corner at full swing (gm_cell bench, schematic, tt). The cell's noise factor is 8.8 at tt, not the 4 of the plan.
      - gm_cell bench prints the noise factor and every margin; noise row at tt.
    * - 5
      - A running clock in power-down draws about 0.5 uA per flip-flop, which a pd bench with the sequencer only in Icarus cannot see.
      - Serious
      - Kit clock gate (sg13g2_lgcp_1) on en & bias_ok inside the sequencer.
-     - pd bench. It does not yet hold the synthesized sequencer, so the pd rows stay pending for that reason.
+     - pd bench, which holds the synthesized sequencer in the kit's transistor cells with its clock running (pd_current row at every corner, 0.64 uA at fast_hot).
    * - 6
      - Gm without the body effect put the cutoff 5 to 8% low.
      - Minor
@@ -70,7 +70,7 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 12
      - A slow or RC-shaped power-on with en tied to vdd. A 50 us ramp released the QFG nodes at 0.63 V and left them 146 to 152 mV off vqb with ready high, and an RC rise (tau 5 us) left them 37 mV off. The ramp detector cannot see the tail of an RC rise or a slow ramp.
      - Serious
-     - The vqb replica's sink is cascoded, so vqb follows the supply as the nodes do (a 50 mV supply step had left the nodes 8 mV off). The ramp detector is three times as sensitive (bias_ok low above about 25 mV/us). After each release the sequencer refreshes every 24 clocks and doubles the period after every 16 refreshes up to 1024, so a ramp too slow for the detector moves the nodes only briefly between refreshes.
+     - The vqb replica's sink is cascoded, so vqb follows the supply as the nodes do (a 50 mV supply step had left the nodes 8 mV off). The ramp detector is three times as sensitive (bias_ok low above about 25 mV/us). After each release the sequencer ties the nodes for 16 clocks in every 24 and doubles the period after every 32 refreshes up to 1024, so a ramp too slow for the detector moves the nodes only briefly between refreshes.
      - startup_slow_qfg and startup_slow_cm rows (50 us ramp and RC rise) and startup_slow_long_qfg (100 us ramp) at every corner; startup rows; ``make ramps`` (300 us and 1 ms ramps, recorded).
    * - 13
      - A refresh restored only about half of a node's error, because all eight nodes were tied to 1 pF of vqb for one clock. The error ratcheted towards 5 mV at fast_hot.

@@ -92,6 +92,12 @@ The margin rows now run over the input common-mode range (vcm - 30 mV to vcm + 3
 
 The reason is the stack's headroom. With equal input and output common modes, the two devices of a pair side share VGS of the lower device less the input swing, the output swing and the common-mode offset, 0.13 V in all. At fast_hot the gm_cell bench gives the lower device VGS = 0.45 V and VDSsat = 0.26 V, and the upper device VDSsat = 0.15 V, so both saturate only with a VGS of 0.54 V against the 0.45 V that the device has. The threshold is 0.18 V at this corner, so a lower device in weaker inversion gains nothing, and one device of the stack is always about 90 mV short. The self-cascode places that shortfall where it costs least, in HD3 (-51 dBc) and DC gain. pair_saturation stays pending with its best figure, -33.8 mV.
 
+## Input pair upper device: what the miss costs
+
+After the load change of the crossing fix the row reads -26.8 mV at fast_hot, trim 000, input common mode 30 mV high (gm_cell bench, schematic). A run of the same deck with each device's operating point printed (fast_hot, --schematic, trim 000, vicm +30 mV) gives the headroom. The lower device of a pair side has VGS = 0.436 V, VDSsat = 0.246 V and VDS = 0.180 V, and the upper one VDSsat = 0.153 V and VDS = 0.126 V. The stack needs 0.40 V and has 0.31 V, which is the lower device's VGS less 0.13 V of input swing, output swing and common-mode offset. In terms of VGS, both devices saturate only with 0.53 V against the 0.44 V that the lower device has. This is the same shortfall as the 0.54 V against 0.45 V of the earlier circuit, now about 90 mV.
+
+The miss costs little at that point. With the drawn integ_a2 extracted, fast_hot, trim 000 and the input 30 mV high, HD3 is -49.3 dBc (hd3 bench, against -35) and the DC gain -0.33 dB (ac bench, against +/- 1 dB). Both are rows of their own now (hd3_pair_worst, dc_gain_pair_worst), and pair_saturation carries its three attempts as out of reach. It stays listed in signoff/pending with its best figure.
+
 ## Tail headroom over trim and corners
 
 tail_saturation is worst at fast_hot with trim 111 and the input 30 mV low: -34.9 mV (gm_cell bench). The vcm replica runs at 6 uA whatever the trim code, so at trim 111 the pair's VGS rises 14 mV over vcm's, and the replica's 36 kOhm of rppd drops 18% less at fast_hot (bcs, where the tail's VDSsat is 0.15 V against 0.10 V at slow_cold). Two fixes were tried and taken back:
