@@ -5,9 +5,9 @@ CONFIG  := signoff/essgmf.toml
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps curves model-hd3 trim-sweep model-dr gates
+.PHONY: all sim check test clean crossings mismatch100 hold refresh-periods ramps curves model-hd3 trim-sweep model-dr gates routed
 
-all: rtl gates
+all: rtl gates routed
 
 # whole filter at tt: frequency response and the two-tone function bench
 sim: rtl layout
@@ -18,7 +18,7 @@ sim: rtl layout
 # included by them); the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl layout gates test
+check: rtl layout gates routed test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -104,6 +104,33 @@ $(GATES_V): rtl/essgmf_seq.sv
 $(GATES_SPICE): $(GATES_V) tools/gates_to_spice.py signoff/essgmf.toml
 	$(PYTHON) tools/gates_to_spice.py $(GATES_V) $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ \
 	  --listed signoff/essgmf.toml
+
+# ROUTED SEQUENCER
+# The stock OpenROAD flow as the seq_flow bench runs it, here into build/, then the
+# routed netlist in kit transistor cells with a capacitor on each net from its
+# extraction, for the power bench
+FLOW_HOME    ?= /opt/orfs/flow
+ROUTED_WORK  := build/seq_flow
+ROUTED_DIR   := $(ROUTED_WORK)/results/ihp-sg13g2/essgmf_seq/base
+ROUTED_SPEF  := $(ROUTED_DIR)/6_final.spef
+ROUTED_SPICE := build/seq/essgmf_seq_routed.sp
+
+routed: $(ROUTED_SPICE)
+
+# the flow writes the netlist and the SPEF in one step; it is rerun from scratch,
+# because its own make does not see a change in rtl/ or flow/
+$(ROUTED_SPEF): rtl/essgmf_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	rm -rf $(ROUTED_WORK)
+	@mkdir -p $(ROUTED_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk ESSGMF_ROOT=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/$(ROUTED_WORK) NUM_CORES=2 finish > $(ROUTED_WORK)/flow.log 2>&1 \
+	  || { tail -n 30 $(ROUTED_WORK)/flow.log; echo "routed: the flow failed"; exit 1; }
+	@test -s $(ROUTED_DIR)/6_final.v
+
+$(ROUTED_SPICE): $(ROUTED_SPEF) tools/gates_to_spice.py tools/spef.py signoff/essgmf.toml
+	@mkdir -p $(@D)
+	$(PYTHON) tools/gates_to_spice.py $(ROUTED_DIR)/6_final.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ \
+	  --listed signoff/essgmf.toml --spef $(ROUTED_SPEF)
 
 # CROSSINGS
 # each block's shortest bench once at every crossing of crossings/crossings.toml,

@@ -5,7 +5,10 @@ import re
 import sys
 import tomllib
 
+from spef import SpefError, net_capacitance, plain
+
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}  # the kit's output pin names
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 MODULE = re.compile(r"\bmodule\s+(" + IDENTIFIER + r")\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", re.S)
 DECLARATION = re.compile(r"^\s*(input|output|inout|wire)\b([^;]*);", re.M)
@@ -27,14 +30,23 @@ def spice_name(net):
 
 
 def cell_ports(path):
+    """Each kit cell's ports, and the cells whose subcircuit holds no device (fill)."""
     ports = {}
+    empty = set()
+    cell = None
     for line in pathlib.Path(path).read_text().splitlines():
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt":
-            ports[fields[1]] = fields[2:]
+            cell = fields[1]
+            ports[cell] = fields[2:]
+            empty.add(cell)
+        elif fields and fields[0].lower().startswith(".ends"):
+            cell = None
+        elif cell and fields and fields[0][0] not in "*+.":
+            empty.discard(cell)
     if not ports:
         raise NetlistError(f"{path} defines no subcircuit")
-    return ports
+    return ports, empty
 
 
 def parse(text):
@@ -91,7 +103,7 @@ def resolve(net, aliases, ports):
     return net
 
 
-def convert(verilog, cells, listed=None):
+def convert(verilog, cells, listed=None, empty=(), capacitance=None):
     name, ports, aliases, instances = parse(verilog)
     for target, source in aliases.items():
         if target in ports and source in ports:
@@ -107,7 +119,12 @@ def convert(verilog, cells, listed=None):
     lines = [f".subckt {spice_name(name)} {' '.join(spice_name(p) for p in ports)} vdd vss"]
     floating = 0
     used = set()
+    dropped = []
     for cell, instance, connections in instances:
+        # fill and tap cells carry no device and no signal
+        if not connections and (cell in empty or cell not in cells):
+            dropped.append(cell)
+            continue
         if cell not in cells:
             raise NetlistError(f"{instance}: cell {cell} is not in the kit's netlist")
         if listed is not None and cell not in listed:
@@ -118,9 +135,10 @@ def convert(verilog, cells, listed=None):
             if port in SUPPLIES:
                 nodes.append(SUPPLIES[port])
                 continue
-            if port not in connections:
+            # the clock tree's dummy loads leave their output out
+            if port not in connections and port not in OUTPUTS:
                 raise NetlistError(f"{instance}: pin {port} of {cell} is missing")
-            net = connections[port]
+            net = connections.get(port, "")
             if net == "":
                 floating += 1
                 nodes.append(f"{spice_name(instance)}_open{floating}")
@@ -131,16 +149,47 @@ def convert(verilog, cells, listed=None):
         if extra:
             raise NetlistError(f"{instance}: {cell} has no pin {sorted(extra)[0]}")
         lines.append(f"x{spice_name(instance)} {' '.join(nodes)} {cell}")
-    lines.append(f".ends {spice_name(name)}")
+    if dropped:
+        counts = ", ".join(f"{dropped.count(cell)} {cell}" for cell in sorted(set(dropped)))
+        lines.insert(1, f"* physical only, dropped: {counts}")
 
     nets = {}
-    for net in list(aliases) + list(aliases.values()) + ports + [
+    every = list(aliases) + list(aliases.values()) + ports + [
         net for _, _, connections in instances for net in connections.values() if net
-    ]:
+    ]
+    for net in every:
         node = spice_name(net)
         if nets.setdefault(node, net) != net and resolve(nets[node], aliases, ports) != resolve(net, aliases, ports):
             raise NetlistError(f"nets {nets[node]} and {net} both become {node}")
+
+    if capacitance is not None:
+        lines += wire_loads(capacitance, every, aliases, ports, renamed)
+    lines.append(f".ends {spice_name(name)}")
     return lines, sorted(used)
+
+
+# WIRE LOADS
+# one grounded capacitor per net, the extraction's total with its coupling to other
+# nets taken to ground
+def wire_loads(capacitance, every, aliases, ports, renamed):
+    names = {}
+    for net in every:
+        driver = resolve(net, aliases, ports)
+        names.setdefault(spice_name(renamed.get(driver, driver)), set()).add(net[1:] if net.startswith("\\") else net)
+    owner = {verilog: node for node, spelled in names.items() for verilog in spelled}
+
+    found = {}
+    for net, farads in capacitance.items():
+        if net not in owner:
+            raise NetlistError(f"net {net} of the extraction is not in the netlist")
+        node = owner[net]
+        if node in found:
+            raise NetlistError(f"the extraction gives net {node} twice")
+        found[node] = farads
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise NetlistError(f"net {missing[0]} has no capacitance in the extraction ({len(missing)} missing)")
+    return [f"cw_{node} {node} vss {found[node]:.6g}" for node in sorted(found)]
 
 
 def main():
@@ -149,18 +198,22 @@ def main():
     parser.add_argument("cells", help="the kit's cell netlist, read for each cell's port order")
     parser.add_argument("out")
     parser.add_argument("--listed", help="configuration whose [library] cells must hold every cell used")
+    parser.add_argument("--spef", help="extraction of the routed netlist, for a capacitor on each net")
     args = parser.parse_args()
     try:
         listed = None
         if args.listed:
             config = tomllib.loads(pathlib.Path(args.listed).read_text())
             listed = set(config["library"]["cells"])
-        lines, used = convert(pathlib.Path(args.netlist).read_text(), cell_ports(args.cells), listed)
-    except (NetlistError, OSError, KeyError, tomllib.TOMLDecodeError) as failure:
+        capacitance = net_capacitance(pathlib.Path(args.spef).read_text()) if args.spef else None
+        ports, empty = cell_ports(args.cells)
+        lines, used = convert(pathlib.Path(args.netlist).read_text(), ports, listed, empty, capacitance)
+    except (NetlistError, SpefError, OSError, KeyError, tomllib.TOMLDecodeError) as failure:
         print(f"gates_to_spice: {failure}", file=sys.stderr)
         return 1
     header = [
-        f"* generated by tools/gates_to_spice.py from {args.netlist}, do not edit",
+        f"* generated by tools/gates_to_spice.py from {args.netlist}"
+        + f" and {args.spef}" * bool(args.spef) + ", do not edit",
         f"* kit cells used: {' '.join(used)}",
     ]
     pathlib.Path(args.out).write_text("\n".join(header + lines) + "\n")

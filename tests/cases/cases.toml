@@ -359,6 +359,16 @@ expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
 
 [[case]]
 script = "gates_case.py"
+args = ["dummy_load"]
+expect = { gates_lines_differ = [2, 0], gates_instances = [5, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["fill"]
+expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+
+[[case]]
+script = "gates_case.py"
 args = ["missing"]
 fails = true
 figures = ["gates_lines_differ"]
@@ -380,3 +390,40 @@ script = "gates_case.py"
 args = ["unlisted"]
 fails = true
 figures = ["gates_lines_differ"]
+
+# Wire loads of the routed sequencer from its extraction: six nets of known total,
+# the same file in fF, and a missing net, a garbled value, a total that disagrees
+# with its pieces and a net that the netlist lacks, which must fail.
+[[case]]
+script = "spef_case.py"
+args = ["known"]
+expect = { spef_caps = [6, 0], spef_total_ff = [13.6, 0.001], spef_c_clk_ff = [4.2, 0.001], spef_c_q_ff = [1.5, 0.001], spef_c_state_0_ff = [2.7, 0.001], spef_c_n0_ff = [1.9, 0.001] }
+
+[[case]]
+script = "spef_case.py"
+args = ["femto"]
+expect = { spef_caps = [6, 0], spef_total_ff = [13.6, 0.001], spef_c_clk_ff = [4.2, 0.001], spef_c_state_0_ff = [2.7, 0.001] }
+
+[[case]]
+script = "spef_case.py"
+args = ["missing"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["garbled"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["total"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["extra"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]

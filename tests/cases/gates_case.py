@@ -6,6 +6,8 @@ import tempfile
 # Runs the gate-netlist converter on gates_small.v (four kit cells, an escaped
 # bus bit, an open pin, a tie cell and an assigned output port) against the
 # port lines of gates_cells.sp, and compares its subcircuit with gates_small.sp.
+# The clock tree's dummy load (an inverter with no output) is kept, and a fill
+# cell is dropped.
 HERE = pathlib.Path(__file__).resolve().parent
 CONVERT = HERE.parents[1] / "tools" / "gates_to_spice.py"
 CELLS = HERE / "gates_cells.sp"
@@ -23,6 +25,10 @@ def main():
             netlist.write_text(NETLIST)
         elif case == "garbled":
             netlist.write_text(NETLIST[: NETLIST.index("sg13g2_tiehi")])
+        elif case in ("dummy_load", "fill"):
+            added = {"dummy_load": "  sg13g2_inv_1 clkload0 (.A(clk));\n",
+                     "fill": "  sg13g2_fill_1 FILLER_0_0 ();\n"}[case]
+            netlist.write_text(NETLIST.replace("endmodule", added + "endmodule"))
         elif case == "missing_pin":
             netlist.write_text(NETLIST.replace(",\n    .RESET_B(rst_n)", ""))
         elif case == "unlisted":
