@@ -427,3 +427,41 @@ script = "spef_case.py"
 args = ["extra"]
 fails = true
 figures = ["spef_caps", "spef_total_ff"]
+
+# The sequencer's power from OpenSTA's report: a known report, and a report with
+# pins not annotated from the VCD, no Total line, a garbled value, a run that
+# stopped early and parts that do not add up, which must fail.
+[[case]]
+script = "sta_power_case.py"
+args = ["known"]
+expect = { sta_total_uw = [32.3141, 0.0001], sta_internal_uw = [27.4857, 0.0001], sta_switching_uw = [4.77668, 0.00001] }
+
+[[case]]
+script = "sta_power_case.py"
+args = ["unannotated"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["missing"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["garbled"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["stopped"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["parts"]
+fails = true
+figures = ["sta_total_uw"]
