@@ -108,7 +108,8 @@ $(GATES_SPICE): $(GATES_V) tools/gates_to_spice.py signoff/essgmf.toml
 # ROUTED SEQUENCER
 # The stock OpenROAD flow as the seq_flow bench runs it, here into build/, then the
 # routed netlist in kit transistor cells with a capacitor on each net from its
-# extraction, for the power bench
+# extraction. The flow sorts the ports, so they are put back in the order of the
+# synthesized subcircuit.
 FLOW_HOME    ?= /opt/orfs/flow
 ROUTED_WORK  := build/seq_flow
 ROUTED_DIR   := $(ROUTED_WORK)/results/ihp-sg13g2/essgmf_seq/base
@@ -130,7 +131,7 @@ $(ROUTED_SPEF): rtl/essgmf_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 $(ROUTED_SPICE): $(ROUTED_SPEF) tools/gates_to_spice.py tools/spef.py signoff/essgmf.toml
 	@mkdir -p $(@D)
 	$(PYTHON) tools/gates_to_spice.py $(ROUTED_DIR)/6_final.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ \
-	  --listed signoff/essgmf.toml --spef $(ROUTED_SPEF)
+	  --listed signoff/essgmf.toml --spef $(ROUTED_SPEF) --ports clk,en,bias_ok,qfg_rst,ready
 
 # CROSSINGS
 # each block's shortest bench once at every crossing of crossings/crossings.toml,

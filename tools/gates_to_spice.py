@@ -103,8 +103,12 @@ def resolve(net, aliases, ports):
     return net
 
 
-def convert(verilog, cells, listed=None, empty=(), capacitance=None):
+def convert(verilog, cells, listed=None, empty=(), capacitance=None, order=None):
     name, ports, aliases, instances = parse(verilog)
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise NetlistError(f"ports {', '.join(order)} are not those of {name}: {', '.join(ports)}")
+        ports = list(order)
     for target, source in aliases.items():
         if target in ports and source in ports:
             raise NetlistError(f"port {target} is assigned from port {source}")
@@ -199,6 +203,7 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--listed", help="configuration whose [library] cells must hold every cell used")
     parser.add_argument("--spef", help="extraction of the routed netlist, for a capacitor on each net")
+    parser.add_argument("--ports", help="the subcircuit's port order, comma-separated, where the netlist's differs")
     args = parser.parse_args()
     try:
         listed = None
@@ -207,7 +212,8 @@ def main():
             listed = set(config["library"]["cells"])
         capacitance = net_capacitance(pathlib.Path(args.spef).read_text()) if args.spef else None
         ports, empty = cell_ports(args.cells)
-        lines, used = convert(pathlib.Path(args.netlist).read_text(), ports, listed, empty, capacitance)
+        order = args.ports.split(",") if args.ports else None
+        lines, used = convert(pathlib.Path(args.netlist).read_text(), ports, listed, empty, capacitance, order)
     except (NetlistError, SpefError, OSError, KeyError, tomllib.TOMLDecodeError) as failure:
         print(f"gates_to_spice: {failure}", file=sys.stderr)
         return 1

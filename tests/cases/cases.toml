@@ -355,7 +355,7 @@ figures = ["tb_missing_gain"]
 [[case]]
 script = "gates_case.py"
 args = ["known"]
-expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0], gates_q_hi_port = [3, 0] }
 
 [[case]]
 script = "gates_case.py"
@@ -366,6 +366,17 @@ expect = { gates_lines_differ = [2, 0], gates_instances = [5, 0] }
 script = "gates_case.py"
 args = ["fill"]
 expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["ports"]
+expect = { gates_lines_differ = [1, 0], gates_instances = [4, 0], gates_q_hi_port = [0, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["ports_short"]
+fails = true
+figures = ["gates_lines_differ"]
 
 [[case]]
 script = "gates_case.py"

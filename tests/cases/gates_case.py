@@ -6,8 +6,8 @@ import tempfile
 # Runs the gate-netlist converter on gates_small.v (four kit cells, an escaped
 # bus bit, an open pin, a tie cell and an assigned output port) against the
 # port lines of gates_cells.sp, and compares its subcircuit with gates_small.sp.
-# The clock tree's dummy load (an inverter with no output) is kept, and a fill
-# cell is dropped.
+# The clock tree's dummy load (an inverter with no output) is kept, a fill cell
+# is dropped, and the ports can be put in another order, but not lose one.
 HERE = pathlib.Path(__file__).resolve().parent
 CONVERT = HERE.parents[1] / "tools" / "gates_to_spice.py"
 CELLS = HERE / "gates_cells.sp"
@@ -29,6 +29,9 @@ def main():
             added = {"dummy_load": "  sg13g2_inv_1 clkload0 (.A(clk));\n",
                      "fill": "  sg13g2_fill_1 FILLER_0_0 ();\n"}[case]
             netlist.write_text(NETLIST.replace("endmodule", added + "endmodule"))
+        elif case in ("ports", "ports_short"):
+            netlist.write_text(NETLIST)
+            extra = ["--ports", "q_hi,q,rst_n,clk" if case == "ports" else "q,rst_n,clk"]
         elif case == "missing_pin":
             netlist.write_text(NETLIST.replace(",\n    .RESET_B(rst_n)", ""))
         elif case == "unlisted":
@@ -53,6 +56,7 @@ def main():
         differ = sum(a != b for a, b in zip(written, expected)) + abs(len(written) - len(expected))
         print(f"gates_lines_differ = {differ}")
         print(f"gates_instances = {sum(line.startswith('x') for line in written)}")
+        print(f"gates_q_hi_port = {written[0].split()[2:].index('q_hi')}")
     return 0
 
 
