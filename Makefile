@@ -83,7 +83,7 @@ model-dr: rtl layout
 
 # SEQUENCER AS KIT CELLS
 # Yosys onto the typical Liberty, then a SPICE subcircuit of the kit's
-# transistor cells for the pd and power benches
+# transistor cells for the pd bench
 KIT_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 GATES_LIB   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 GATES_V     := build/seq/essgmf_seq.v

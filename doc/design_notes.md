@@ -603,3 +603,49 @@ The output noise is 248 uV at tt against the 200 uV stretch (CI's run of f75508d
 - M1 at 16u/6u: the noise bench gave 73.5 uV at tt, a figure far under the kT/C floor of these capacitors, so the operating point of that copy must have failed. It was not examined further.
 
 The first trial is the way to the stretch. It needs the vqb shift re-centred for the crossing, the drawn integ_a2 changed (M1 is inside it) and every row rerun, and a second step (a longer M1 still, or less degeneration with larger capacitors) to reach 200 uV. noise_200uv stays listed.
+
+## Supply power with the routed sequencer
+
+The power bench is now a command bench with two parts, both at tt:
+
+- The whole filter with the sequencer co-simulated, as the co-simulated benches place it (the Icarus model, its power switch and ready gate, and the 16 MHz clock). en rises at 0.5 us. The supply is averaged over two refresh periods of 24 clocks (3 us) from 0.25 us after ready, and each of the two periods is also averaged alone to show that the current has settled. The VDD pin and the reference pin are counted as before, so the switch and the ready gate are in this part.
+- The routed sequencer, from OpenSTA's report_power (below), because ngspice stops on its kit cells even with each net's wire capacitance.
+
+`make routed` runs the stock OpenROAD flow of the seq_flow bench into build/seq_flow, and tools/gates_to_spice.py writes the routed netlist in the kit's transistor cells with one grounded capacitor per net, set to that net's total in the SPEF (build/seq/essgmf_seq_routed.sp). `make check` builds it. The routed block has 204 cells, of which 61 are hold buffers (sg13g2_dlygate4sd3_1), 5 are clock-tree buffers and 9 are buffers added in placement, and its 206 nets carry 0.653 pF of wire in total (23.3 fF at most). The flow's netlist holds no fill or tap cells. The seven kit cells that the routed block adds are listed in signoff/essgmf.toml.
+
+### The routed sequencer at transistor level: solver attempts
+
+A trial deck (not kept) ran the routed subcircuit with its net capacitances on seq_supply at tt, with the 16 MHz clock through 50 Ohm, en high from the start through 1 kOhm, bias_ok rising at 0.4 us through 1 kOhm and `tran 1n 6u`. The release would come at about 1.6 us. Every attempt stopped with "timestep too small" at node en:
+
+| attempt | options | stopped at | run time |
+|---|---|---|---|
+| 1 | default (trapezoidal) | 0.4003 us, as bias_ok opened the clock gate | 1.4 min |
+| 2 | method=gear, reltol=1e-4 | 0.719 us | 6.3 min |
+| 3 | reltol=1e-4 (trapezoidal) | 0.875 us | 6.9 min |
+
+The wire capacitance alone does not cure the step control. The stops move later with a tighter reltol, but both such runs took over 6 minutes for under 1 us, so a run to two refresh periods after ready would take over half an hour at tt.
+
+The first trial decks wired the routed subcircuit wrongly. The flow writes the module's ports in alphabetical order (bias_ok, clk, en, qfg_rst, ready), and the trial's instance line followed the synthesized order (clk, en, bias_ok, ...), so the clock drove bias_ok. qfg_rst never fell, which showed the fault. The converter now takes the port order (`--ports`) and writes the routed subcircuit with the ports of the synthesized one, and the attempts above were run on that.
+
+### Sequencer power from OpenSTA
+
+Icarus runs the routed netlist with the kit's cell models: en at 0.5 us, bias_ok after the delay that the whole-filter part measured, and a VCD of the 3 us from 0.25 us after ready. OpenSTA reads the typical Liberty (1.20 V, 25 C), the routed netlist, its SDC and SPEF, and the VCD, which annotates all 611 pins. The bench fails if a pin is left without activity from the VCD.
+
+| report_power (uW), power bench at tt | internal | switching | leakage | total |
+|---|---|---|---|---|
+| sequential | 21.88 | 0.06 | 0.01 | 21.94 |
+| combinational | 2.03 | 1.34 | 0.04 | 3.41 |
+| clock | 3.58 | 3.38 | 0.002 | 6.96 |
+| total | 27.49 | 4.78 | 0.05 | 32.31 |
+
+| power bench at tt, `signoff sim signoff/essgmf.toml power --corner tt` | figure |
+|---|---|
+| p_filter_uw (schematic with integ_a2 extracted) | 213.26 uW |
+| p_seq_uw (routed sequencer, OpenSTA) | 32.31 uW |
+| p_uw | **245.57 uW** (at most 270 uW) |
+| drift between the two refresh periods | -0.04% |
+| ready after enable, whole filter / Icarus run of the routed netlist | 1.691 / 1.656 us |
+
+The filter's part is 0.3 uW above the 212.96 uW of the former bench, which held qfg_rst from a source and had no switch or ready gate. The Liberty gives more than the transistor runs did. The same testbench and OpenSTA script on the synthesized netlist, with no wire loads (a trial, not kept), gave 25.4 uW, of which 22.1 uW is the sequential cells' internal power, where the synthesized sequencer at transistor level drew 11.8 uW after ready (Review of the drawn, modelled and sequenced filter, finding 19). The kit's transistor netlists carry no layout parasitics inside the cells, which may account for part of the difference. This was not examined further, and the larger figure is the one in the row. The routed block draws 6.9 uW more than the synthesized one under OpenSTA, mostly in its clock tree and hold buffers.
+
+signoff gathers a bench's runs from the corners of the rows that read it, so the power bench runs once, at tt, since the power row and the two reported rows for its parts (power_filter and power_sequencer) list tt alone. The bench took 33 s under `signoff sim`. `make routed` adds about 2 minutes of flow on 2 cores ahead of the sign-off. The locked row's about still reads "from a transient average", which now holds for the filter's part only; the reported row power_sequencer says where the sequencer's part comes from. power_synthesized_sequencer has left signoff/pending.
