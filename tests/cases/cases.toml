@@ -355,7 +355,28 @@ figures = ["tb_missing_gain"]
 [[case]]
 script = "gates_case.py"
 args = ["known"]
+expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0], gates_q_hi_port = [3, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["dummy_load"]
+expect = { gates_lines_differ = [2, 0], gates_instances = [5, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["fill"]
 expect = { gates_lines_differ = [0, 0], gates_instances = [4, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["ports"]
+expect = { gates_lines_differ = [1, 0], gates_instances = [4, 0], gates_q_hi_port = [0, 0] }
+
+[[case]]
+script = "gates_case.py"
+args = ["ports_short"]
+fails = true
+figures = ["gates_lines_differ"]
 
 [[case]]
 script = "gates_case.py"
@@ -380,3 +401,78 @@ script = "gates_case.py"
 args = ["unlisted"]
 fails = true
 figures = ["gates_lines_differ"]
+
+# Wire loads of the routed sequencer from its extraction: six nets of known total,
+# the same file in fF, and a missing net, a garbled value, a total that disagrees
+# with its pieces and a net that the netlist lacks, which must fail.
+[[case]]
+script = "spef_case.py"
+args = ["known"]
+expect = { spef_caps = [6, 0], spef_total_ff = [13.6, 0.001], spef_c_clk_ff = [4.2, 0.001], spef_c_q_ff = [1.5, 0.001], spef_c_state_0_ff = [2.7, 0.001], spef_c_n0_ff = [1.9, 0.001] }
+
+[[case]]
+script = "spef_case.py"
+args = ["femto"]
+expect = { spef_caps = [6, 0], spef_total_ff = [13.6, 0.001], spef_c_clk_ff = [4.2, 0.001], spef_c_state_0_ff = [2.7, 0.001] }
+
+[[case]]
+script = "spef_case.py"
+args = ["missing"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["garbled"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["total"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+[[case]]
+script = "spef_case.py"
+args = ["extra"]
+fails = true
+figures = ["spef_caps", "spef_total_ff"]
+
+# The sequencer's power from OpenSTA's report: a known report, and a report with
+# pins not annotated from the VCD, no Total line, a garbled value, a run that
+# stopped early and parts that do not add up, which must fail.
+[[case]]
+script = "sta_power_case.py"
+args = ["known"]
+expect = { sta_total_uw = [32.3141, 0.0001], sta_internal_uw = [27.4857, 0.0001], sta_switching_uw = [4.77668, 0.00001] }
+
+[[case]]
+script = "sta_power_case.py"
+args = ["unannotated"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["missing"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["garbled"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["stopped"]
+fails = true
+figures = ["sta_total_uw"]
+
+[[case]]
+script = "sta_power_case.py"
+args = ["parts"]
+fails = true
+figures = ["sta_total_uw"]
