@@ -228,9 +228,17 @@ proc spine {net x} {
     set spine($net) $x
 }
 
+# a shield is one more vertical Metal4 wire of a supply, joined to every track
+# of that net, beside a spine that needs the same neighbour on both sides
+proc shield {net x} {
+    global shields
+    lappend shields($net) $x
+}
+
 proc tracks {} {
-    global band reach spine joins_extra
+    global band reach spine joins_extra shields
     set joins {}
+    set shieldjoins {}
     foreach net [array names joins_extra] {
         foreach y $joins_extra($net) { dict lappend joins $net $y }
     }
@@ -243,6 +251,13 @@ proc tracks {} {
             via 3 $spine($net) $y h v
             dict lappend joins $net $y
         }
+        if {[info exists shields($net)]} {
+            foreach xs_shield $shields($net) {
+                lappend xs $xs_shield
+                via 3 $xs_shield $y h v
+                dict lappend shieldjoins $xs_shield $y
+            }
+        }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
         if {$x2 - $x1 < 0.8} { set x2 [expr {$x1 + 0.8}] }
@@ -250,6 +265,10 @@ proc tracks {} {
     }
     dict for {net ys} $joins {
         set x $spine($net)
+        rect m4 [expr {$x - 0.105}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$x + 0.105}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    dict for {x ys} $shieldjoins {
         rect m4 [expr {$x - 0.105}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
             [expr {$x + 0.105}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     }
@@ -288,7 +307,11 @@ proc port_label {net bandname} {
 # devices, CMFB diodes and switches, D pMOS loads; then the two capacitor rows.
 # Each row is centred on its source/drain line, with a band below and above.
 # outp and outn never run on neighbouring tracks or spines, which would put
-# their coupling across the integrating capacitors.
+# their coupling across the integrating capacitors. Their tracks and spines are
+# placed as mirror images about a supply, so that every net but the outputs
+# couples to both alike (an to outp as ap to outn). rst and rstb run in C_lo
+# behind a vss track, since a coupling of a few aF from either to one output
+# puts the refresh on the differential output.
 proc width {size} { return [lindex $size 0] }
 proc maxw {args} { return [tcl::mathfunc::max {*}[lmap s $args {width $s}]] }
 
@@ -302,11 +325,11 @@ set y [band A_hi $y 1 {vbn ga_sp ga_sn gb_sp gb_sn sa sb}]
 set y [band B_lo [expr {$y + 0.3}] 1 {vss ga_sp ga_sn gb_sp gb_sn sa sb ga_iap ga_ian gb_iap gb_ian}]
 set row(B) [expr {$y + [maxw $gm(upper) $gm(lower) $cm(pair)] / 2 + 0.8}]
 set y [expr {$row(B) + [maxw $gm(upper) $gm(lower) $cm(pair)] / 2 + 0.8}]
-set y [band B_hi $y 1 {ap an bp bn outp vcm outn cmd cmo vss}]
+set y [band B_hi $y 1 {vcm an bp cmd outp vss outn cmo bn ap}]
 set tie(B) [expr {$y + 0.3}]
 set well(y1) [expr {$y + 1.8}]
 set tie(C) [expr {$well(y1) + 0.7}]
-set y [band C_lo [expr {$tie(C) + 0.3}] 1 {vdd outp cmd outn cmo rst rstb}]
+set y [band C_lo [expr {$tie(C) + 0.3}] 1 {cmd outp vdd outn cmo vss rst rstb}]
 set row(C) [expr {$y + [maxw $gm(m2) $cm(diode)] / 2 + 0.8}]
 set y [expr {$row(C) + [maxw $gm(m2) $cm(diode)] / 2 + 0.8}]
 set y [band C_hi $y 1 {vdd ga_xp ga_xn gb_xp gb_xn qfga qfgb vqb}]
@@ -324,8 +347,12 @@ set caprow(2) [expr {$y + 2.5}]
 # x: resistors, spine zone, then the blocks
 set spinezone 7.0
 set nextspine $spinezone
-foreach net {ga_sp ga_sn gb_sp gb_sn outp vss outn vdd cmi} {
-    spine $net $nextspine
+foreach net {ga_sp ga_sn gb_sp gb_sn cmi vdd shield outp vss outn shield} {
+    if {$net eq "shield"} {
+        shield vss $nextspine
+    } else {
+        spine $net $nextspine
+    }
     set nextspine [expr {$nextspine + 0.6}]
 }
 set x0 [expr {$nextspine + 1.5}]
@@ -596,6 +623,7 @@ proc captab {name plate dx side net bandname} {
 set xa $x0
 set xs [expr {[gm_block ga $xa ap an qfga right] + 0.5}]
 lassign [switch_block $xs] xb well(hole1) well(hole2)
+mark C_lo vss $xb
 set xb [expr {$xb + 0.5}]
 set xc [expr {[gm_block gb $xb bp bn qfgb left] + 1.0}]
 set xend [cmfb_block $xc]
