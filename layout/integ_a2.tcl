@@ -308,10 +308,10 @@ proc port_label {net bandname} {
 # Each row is centred on its source/drain line, with a band below and above.
 # outp and outn never run on neighbouring tracks or spines, which would put
 # their coupling across the integrating capacitors. Their tracks and spines are
-# placed as mirror images about a supply, so that every net but the outputs
-# couples to both alike (an to outp as ap to outn). rst and rstb run in C_lo
-# behind a vss track, since a coupling of a few aF from either to one output
-# puts the refresh on the differential output.
+# placed as mirror images about a supply, so that a net couples to outp about
+# as its mirror does to outn (an to outp as ap to outn). rst and rstb run in C_lo
+# behind a vss track, since a fraction of a fF from either to one output puts
+# the refresh on the differential output.
 proc width {size} { return [lindex $size 0] }
 proc maxw {args} { return [tcl::mathfunc::max {*}[lmap s $args {width $s}]] }
 
