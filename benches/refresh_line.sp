@@ -52,6 +52,18 @@ if t_rel gt line_from-2*refresh_period
   echo "Error: the release came too late for the line window"
   unlet line_from
 end
+
+* REFRESH PERIOD
+* five periods of qfg_rst inside the window; a period other than 24 clocks would
+* leave the window without whole periods, so the run fails
+meas tran t_tie_first when v(qfg_rst)=$&half rise=1 from=$&line_from
+meas tran t_tie_last when v(qfg_rst)=$&half rise=6 from=$&line_from
+let refresh_period_us=(t_tie_last-t_tie_first)/5*1e6
+print refresh_period_us
+if abs(refresh_period_us-1e6*refresh_period) gt 1e-3
+  echo "Error: the refresh period is not 24 clocks in the line window"
+  unlet line_from
+end
 let phasor_signal=v(outp)-v(outn)
 let phasor_freq=vector(4)
 let phasor_freq=(phasor_freq+1)/refresh_period
