@@ -603,3 +603,44 @@ The output noise is 248 uV at tt against the 200 uV stretch (CI's run of f75508d
 - M1 at 16u/6u: the noise bench gave 73.5 uV at tt, a figure far under the kT/C floor of these capacitors, so the operating point of that copy must have failed. It was not examined further.
 
 The first trial is the way to the stretch. It needs the vqb shift re-centred for the crossing, the drawn integ_a2 changed (M1 is inside it) and every row rerun, and a second step (a longer M1 still, or less degeneration with larger capacitors) to reach 200 uV. noise_200uv stays listed.
+
+## Refresh line on the quiet output
+
+With the input quiet, the drawn integ_a2 put a line at the refresh frequency on the differential output. For its first 32 refreshes after the release the sequencer ties the QFG nodes for 16 clocks in every 24, so rst and rstb switch every 1.5 us, and each of their edges stepped outn through two capacitors of the extraction, outn to rst (0.438 fF) and outn to rstb (0.120 fF), with nothing alike on outp. In the band below the QFG devices (C_lo) the outn track ran under the whole switch block, 1.0 um from the rst track with an empty track between them, while outp lay 2.0 um away behind outn. The schematic gives no line.
+
+The refresh_line bench runs the whole filter with the sequencer in Icarus and the input held at vcm through the input source, and takes the phasors of the differential output at k x 666.667 kHz (k = 1 to 4) over six refresh periods, from 11 to 20 us, well after the release at 1.4 to 1.6 us, and fails unless qfg_rst rises every 1.5 us inside that window (a copy that assumed 1.4 us failed at tt, as it must). Every harmonic must stay under 5 uV at every corner (refresh_line). The old layout gave 32.91, 19.43, 0.005 and 2.53 uV at tt.
+
+The layout script now places the tracks and spines of the outputs as mirror images about a supply:
+
+- C_lo holds cmd, outp, vdd, outn, cmo, vss, rst and rstb from the bottom up. The vss track runs from its spine to the end of the switch block, between rst and both outputs, and the outputs lie on either side of vdd.
+- The band above the input pairs (B_hi) holds vcm, an, bp, cmd, outp, vss, outn, cmo, bn and ap, so that an sees outp as ap sees outn. The old order had bn next to outp (3.15 fF against 0.76 fF from bp to outn).
+- The spine zone holds ga_sp, ga_sn, gb_sp, gb_sn, cmi and vdd, then outp and outn with a vss line on each side of each: the vss spine between them and a shield on either side, joined to every vss track. outp's spine used to run beside gb_sn's for 25 um (3.28 fF).
+
+| extracted wiring capacitance (`signoff extract`) | before | after |
+|---|---|---|
+| outn to rst / rstb | 0.438 / 0.120 fF | 0.0015 fF / none |
+| outp to rst / rstb | none | none |
+| qfga to rst / rstb | 0.018 / 0.019 fF | 0.018 / 0.019 fF |
+| outp to xgb_sn / outn to xgb_sp | 3.276 fF / none | 0.002 fF / none |
+| outp / outn, all wiring | 81.68 / 74.45 fF | 84.46 / 83.84 fF |
+| half the sum over the other nets of the difference between a net's coupling to outp and its mirror's to outn | 6.58 fF | 2.58 fF |
+
+"None" means that the extraction holds no such capacitor. Most of what remains of the mirror error is between the inputs and the outputs (an to outp 1.19 fF against ap to outn 1.61 fF), because the gate and drain drops of each input device run side by side up to the nearer of their two tracks, and no track order gives the two sides the same run. These nets do not switch, so they add nothing to the line. The outputs' wiring grew to 84.46 and 83.84 fF, which is under 0.4% of the 2.35 pF on each side. The cell grew by 0.5 um in height, to 16,570 um2. `signoff run signoff/integ_a2.toml` gives SIGNOFF PASS on the repaired cell (DRC, LVS, extraction and the planted fault caught), a unity-gain frequency of 1.752, 1.654 and 1.879 MHz at tt, slow_cold and fast_hot (extracted, against 1.755, 1.657 and 1.883 MHz before) and 12.7 um from N+ to the farthest substrate tie (12.2 um before).
+
+| refresh_line (uV, k = 1 / 2 / 3 / 4) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| old layout, extracted | 32.91 / 19.43 / 0.005 / 2.53 | not run | not run |
+| repaired layout, extracted | 0.148 / 0.089 / 0.001 / 0.011 | 0.145 / 0.071 / 0.001 / 0.009 | 0.156 / 0.117 / 0.001 / 0.015 |
+| schematic | under 5e-6 | not run | not run |
+
+These come from `signoff sim signoff/essgmf.toml refresh_line --corner CORNER --samples 0`, with --schematic for the last row. With the repaired layout the 10 mismatch seeds of refresh_line_mismatch give at most 0.199 uV at tt (`--samples 10`). The old layout's run at tt also ran those seeds and gave 34.13 uV at worst, so the line was the wiring's. Mismatch moved the worst harmonic by 1.2 uV on the old layout and by 0.05 uV on the repaired one. The ac bench at tt and 27 C gives f3db = 0.9743 MHz with the repaired integ_a2 extracted and 0.9773 MHz with --schematic, a shift of -0.30% (-0.31% at -40 C and -0.30% at 85 C).
+
+### Floating nets beside the degeneration resistors
+
+The two nets that the extraction leaves floating (net_1_82_2_45 and net_4_92_3_95, 7.8 fF to vss each) are the bodies of the two rppd degeneration resistors. Their names give the lower left corners of the resistors' PolyRes bodies (1.82, 2.45 um and 4.92, 3.95 um), and Magic's .ext file lists them as nodes of the resistor type with the body's area. Magic gives a resistor's body a node of its own, with the body's capacitance to the substrate, and ext2spice writes the resistor with its two ends and the substrate only, so that node keeps only its capacitors. No stray shape is there to tie or remove. The body's capacitance to the substrate is left out of the degeneration nodes in the extracted netlist. Spread along the 26 kOhm resistor, its 7.8 fF gives a time constant of about 0.2 ns, far beyond the filter's band, so we left it as it is.
+
+### Junction of the QFG switch's dummies
+
+The dummies are 0.15 um fingers. The kit's generator draws each end of a finger under 0.3 um as a 0.3 um wide head that holds the contact, so each end has 0.1005 um2 and 1.34 um of perimeter, gate edge included (measured on the GDS, and Magic gives the same for the one terminal it keeps). The kit fills 0.051 um2 and 0.98 um from w. The extraction gave one dummy on each QFG node a source of 1.94 um2 and 20.04 um. That junction is not drawn. Magic merges the source and drain of a device into one terminal when they are the same net, and ext2spice fills the empty terminal with the net's Metal1 area and perimeter, which are 1.94 um2 and 20.04 um on qfga and on qfgb. The dummy that takes it depends on the order in which ext2spice visits the devices (the nMOS on both nodes before the repair, the pMOS on qfga after it).
+
+The schematic now gives both dummies the drawn junction (as = ad = 0.1005 um2, ps = pd = 1.34 um), because that is what leaks from the QFG node in silicon, and a 0.15 um finger with contacts cannot be drawn smaller. At fast_hot with the node at 0.6 V the nMOS dummy's bulk current is 21.9 fA with the kit's figures, 26.6 fA with the drawn ones and 149 fA with the extracted ones (an operating point of one device, ff, 85 C, scratch deck not kept), against about 26 pA that the gate tunnelling draws from a node (0.04 mV/us on about 0.65 pF). The artefact thus adds about 0.1 pA to each extracted QFG node, some 0.5% of the drift. It stays, since it comes from the shorted dummy itself and no drawing of it avoids it.
