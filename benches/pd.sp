@@ -29,11 +29,12 @@ con outn vss 0.5p
 rvcm vcm vss 1meg
 
 .include sequencer_gates.sp
+.include clock.sp
 .include fixture.sp
 .include ip.sp
 
 .control
-save v(vdd) i(vdd) i(viref) i(vseqdd) v(xdut.rst) v(xdut.rstb) v(ready) v(bias_ok) v(vddseq)
+save v(vdd) i(vdd) i(viref) i(vseqdd) i(vdetdd) v(xdut.rst) v(xdut.rstb) v(ready) v(bias_ok) v(vddseq)
 tran 20n 4u
 
 * LEAKAGE
@@ -44,13 +45,15 @@ meas tran vsupply avg v(vdd) from=2u to=4u
 meas tran idd avg i(vdd) from=2u to=4u
 meas tran iref avg i(viref) from=2u to=4u
 meas tran iseq avg i(vseqdd) from=2u to=4u
+meas tran idet avg i(vdetdd) from=2u to=4u
 meas tran idd_early avg i(vdd) from=1u to=2u
 let idd_ua=-idd*1e6
 let iref_ua=iref*1e6
 let i_ua=idd_ua+iref_ua
 let iseq_ua=iseq*1e6
+let idet_ua=idet*1e6
 let idd_early_ua=-idd_early*1e6
-print i_ua idd_ua iref_ua iseq_ua idd_early_ua
+print i_ua idd_ua iref_ua iseq_ua idet_ua idd_early_ua
 
 * GATES AND READY
 * The QFG gates must stay tied (rst high, rstb low) and ready low, whatever the

@@ -27,6 +27,7 @@ con outn vss 0.5p
 rvcm vcm vss 1meg
 
 .include sequencer.sp
+.include clock.sp
 .include fixture.sp
 .include ip.sp
 
