@@ -5,7 +5,7 @@ module seq_reset;
 
   localparam real HALF_PERIOD = 31.25;
   localparam real BIAS_DELAY = 600.0;  // en to bias_ok, as the bias starts
-  localparam int CASES = 4;
+  localparam int CASES = 5;
 
   // STIMULUS
   // Each case is its own sequencer, powered on at time zero:
@@ -13,17 +13,21 @@ module seq_reset;
   //   1  en high from power-on, inputs set at time zero, clock starting high
   //   2  en low at power-on, then toggling with pulses shorter than a clock
   //   3  en toggling across the wake and after ready, clock starting high
-  logic [CASES-1:0] clk = 4'b1010;
+  //   4  en high from power-on, clock stopped low after ready and flagged by the
+  //      clock detector through bias_ok, then restarted
+  logic [CASES-1:0] clk = 5'b01010;
   logic first_en = 1'b1;
   logic first_bias_ok = 1'b0;
   logic [CASES-1:1] other_en, other_bias_ok;
   wire [CASES-1:0] en = {other_en, first_en};
   wire [CASES-1:0] bias_ok = {other_bias_ok, first_bias_ok};
   logic [CASES-1:0] qfg_rst, ready, gclk;
+  logic [CASES-1:0] clock_running = '1;
+  logic [CASES-1:0] clk_ok = '1;
 
   initial begin
-    other_en = 3'b001;
-    other_bias_ok = 3'b000;
+    other_en = 4'b1001;
+    other_bias_ok = 4'b0000;
   end
 
   for (genvar k = 0; k < CASES; k++) begin : g_case
@@ -32,7 +36,7 @@ module seq_reset;
     );
     assign gclk[k] = u_seq.gclk;
 
-    always #(HALF_PERIOD) clk[k] = ~clk[k];
+    always #(HALF_PERIOD) if (clock_running[k]) clk[k] = ~clk[k];
 
     // bias_ok rises once en has been high for the bias start-up, and falls with en
     initial begin
@@ -50,7 +54,7 @@ module seq_reset;
 
   task automatic set_bias_ok(input int k, input logic value);
     if (k == 0) first_bias_ok = value;
-    else other_bias_ok[k] = value;
+    else other_bias_ok[k] = value & clk_ok[k];
   endtask
 
   task automatic pulse(input int k, input real width, input real gap);
@@ -77,6 +81,18 @@ module seq_reset;
     pulse(3, 2200.0, 80.0);
     pulse(3, 4000.0, 1000.0);
     other_en[3] = 1'b1;
+  end
+
+  initial begin
+    #4800;
+    wait (clk[4] === 1'b0);
+    clock_running[4] = 1'b0;
+    #900;
+    clk_ok[4] = 1'b0;
+    #3000;
+    clock_running[4] = 1'b1;
+    #100;
+    clk_ok[4] = 1'b1;
   end
 
   // SAMPLES

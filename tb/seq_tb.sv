@@ -19,10 +19,12 @@ module seq_tb;
   logic en = 1'b0;
   logic clk = 1'b0;
   bit clock_running = 1;
+  logic clk_ok = 1'b1;  // the clock detector's flag
 
   // MODEL AND SEQUENCERS
   real outp, outn, vcm, i_vdd;
   logic bias_ok;
+  logic seq_bias_ok;
   logic qfg_rst, ready;
   logic short_qfg_rst, short_ready;
 
@@ -34,21 +36,25 @@ module seq_tb;
     .bias_ok (bias_ok), .i_vdd (i_vdd)
   );
 
+  // The clock detector holds the sequencers in reset through bias_ok while the
+  // clock is stopped.
+  assign seq_bias_ok = bias_ok & clk_ok;
+
   essgmf_seq u_seq (
-    .clk (clk), .en (en), .bias_ok (bias_ok), .qfg_rst (qfg_rst), .ready (ready)
+    .clk (clk), .en (en), .bias_ok (seq_bias_ok), .qfg_rst (qfg_rst), .ready (ready)
   );
 
   essgmf_seq #(.N_STEP (SHORT_STEP)) u_short (
-    .clk (clk), .en (en), .bias_ok (bias_ok), .qfg_rst (short_qfg_rst), .ready (short_ready)
+    .clk (clk), .en (en), .bias_ok (seq_bias_ok), .qfg_rst (short_qfg_rst), .ready (short_ready)
   );
 
   seq_monitor #(.NAME ("essgmf_seq")) u_check (
-    .clk (clk), .en (en), .bias_ok (bias_ok), .gclk (u_seq.gclk),
+    .clk (clk), .en (en), .bias_ok (seq_bias_ok), .gclk (u_seq.gclk),
     .qfg_rst (qfg_rst), .ready (ready)
   );
 
   seq_monitor #(.NAME ("essgmf_seq N_STEP=2"), .N_STEP (SHORT_STEP)) u_short_check (
-    .clk (clk), .en (en), .bias_ok (bias_ok), .gclk (u_short.gclk),
+    .clk (clk), .en (en), .bias_ok (seq_bias_ok), .gclk (u_short.gclk),
     .qfg_rst (short_qfg_rst), .ready (short_ready)
   );
 
@@ -124,6 +130,32 @@ module seq_tb;
     clock_running = 1;
   endtask
 
+  // A stopped clock flagged by the detector after the release. Both sequencers must
+  // reset with no clock edge, stay reset, and run a whole sequence once the clock
+  // returns and the flag clears. The monitors check the release and ready counts.
+  task automatic stop_flagged(input bit level, input string when);
+    int held_gate_edges;
+    wait (qfg_rst === 1'b0 && short_qfg_rst === 1'b0);
+    wait (clk === level);
+    #1;
+    clock_running = 0;
+    check(qfg_rst === 1'b0 && short_qfg_rst === 1'b0 && ready === 1'b1 && short_ready === 1'b1,
+          {"gates tied or ready low at the stop ", when});
+    held_gate_edges = gate_edges;
+    #900;
+    clk_ok = 1'b0;
+    #1;
+    check(qfg_rst === 1'b1 && short_qfg_rst === 1'b1 && ready === 1'b0 && short_ready === 1'b0 &&
+          gate_edges == held_gate_edges, {"outputs not reset without a clock edge ", when});
+    #3000;
+    check(qfg_rst === 1'b1 && short_qfg_rst === 1'b1 && ready === 1'b0 && short_ready === 1'b0,
+          {"outputs left reset with the clock stopped ", when});
+    clock_running = 1;
+    clocks(1);
+    clk_ok = 1'b1;
+    wait_ready({"after the clock returned ", when});
+  endtask
+
   // A sequence that hangs is an error, not a pass.
   initial begin
     #2000000;
@@ -145,6 +177,12 @@ module seq_tb;
     stop_clock(1'b0, 5000, "low, after ready");
     clocks(100);
     stop_clock(1'b1, 3000, "high, after ready");
+    clocks(100);
+
+    // clock stopped low and high after ready and flagged by the detector
+    stop_flagged(1'b0, "stopped low");
+    clocks(100);
+    stop_flagged(1'b1, "stopped high");
     clocks(100);
 
     // en falling after ready, then a whole wake
@@ -221,9 +259,9 @@ module seq_tb;
     clocks(200);
 
     // REPORT
-    // two of the nine wakes end before ready, one of them before the release
-    u_check.finish_checks(3, 0, 9, 8, 7);
-    u_short_check.finish_checks(6, 2, 9, 8, 7);
+    // two of the eleven wakes end before ready, one of them before the release
+    u_check.finish_checks(3, 0, 11, 10, 9);
+    u_short_check.finish_checks(6, 2, 11, 10, 9);
     checks += u_check.checks + u_short_check.checks;
     failures += u_check.failures + u_short_check.failures;
     $display("checks = %0d", checks);
