@@ -6,7 +6,7 @@ essgmf_seq (rtl/essgmf_seq.sv) holds the QFG gates tied while the filter wakes, 
 |---|---|---|
 | clk | in | 16 MHz, must run while en is high |
 | en | in | 1 enables, asynchronous |
-| bias_ok | in | from the bias block, asynchronous |
+| bias_ok | in | the bias block's bias_ok and the clock detector's clk_ok, asynchronous |
 | qfg_rst | out | 1 ties every QFG gate to vqb |
 | ready | out | 1 once the output is settled |
 
@@ -49,6 +49,16 @@ The enable is computed in an always_comb block rather than a continuous assignme
 
 In the IP the sequencer runs from vddseq, which a header pMOS in seq_supply (cells/seq_supply.sp) opens whenever en is low, because the kit cells' leakage alone would exceed the power-down budget at fast_hot. Its outputs are therefore not trusted while it is held in reset. essgmf ties the QFG gates on its own supply whenever en and bias_ok are not both high, and seq_supply passes ready through an AND with en and bias_ok. The flip-flops come up from an unknown state when en rises and are cleared by the reset before bias_ok rises. The figures are in the design notes (power switch on the sequencer's supply).
 
+## Clock detector
+
+A clock that stops after the release would leave the QFG gates floating with ready high, because the sequencer holds its state without a clock. The clock detector (cells/clock_detect.sp) is placed beside the sequencer on the always-on supply. Two timers are charged by about 0.29 uA each, one discharged in every clock high phase and one in every low phase, so a clock stopped at either level lets one of them reach its NOR's threshold in about 0.8 us. clk_ok then falls, which
+
+- ties every QFG gate through an OR on the sequencer's qfg_rst,
+- holds the sequencer in reset through an AND on its bias_ok input, and
+- lowers ready through the same AND, which feeds seq_supply's ready gate.
+
+When the clock returns, the first phase of each level empties its timer, clk_ok rises and the sequencer runs its whole wake from the first count. The timers are held empty while en is low, so clk_ok is high from enable on and a running clock adds no delay to the wake. The sizing and the figures are in the design notes (stopped clock).
+
 ## Testbench
 
 seq_tb (tb/seq_tb.sv) runs the sequencer with its default parameters beside the real-number model of the filter (model/essgmf_model.sv, tt defaults), which makes bias_ok from en, vdd and iref. A second sequencer with N_STEP = 2 shares its inputs and reaches the settled period within the run. tb/seq_monitor.sv checks each of them by counting clock edges, so a stopped clock does not change what is expected. Every comparison counts as a check, and every failure prints a line.
@@ -64,14 +74,15 @@ seq_tb (tb/seq_tb.sv) runs the sequencer with its default parameters beside the 
 | reset state | qfg_rst high and ready low at every sample while en or bias_ok is low, and 1 ps after either falls |
 | clock stopped | outputs, counter and gated clock hold, low and high, after ready and between bias_ok and the release |
 | no clock from en | qfg_rst high and ready low with bias_ok up, then a whole sequence once the clock starts |
+| clock stopped and flagged | with the clock stopped low or high after ready and the gates released, clk_ok falling sets qfg_rst and clears ready 1 ps later with no clock edge, they stay so for 3 us, and a whole sequence runs at its counts once the clock returns and clk_ok rises |
 
-The run goes through power-down, a first wake held for 400 us, en falling after ready, before the release and between the release and ready, bias_ok falling on iref at 4 uA and on vdd at 0.90 V, and the clock stopped in each state. seq_tb prints 521 checks and 0 failures (`signoff sim signoff/essgmf.toml seq_tb --corner tt`, RTL with the model). It takes about 14 s in Icarus, most of it in the model's 1 ns step.
+The run goes through power-down, a first wake held for 400 us, en falling after ready, before the release and between the release and ready, bias_ok falling on iref at 4 uA and on vdd at 0.90 V, the clock stopped in each state, and the clock stopped low and high and flagged by the clock detector after ready. The sequencers see bias_ok and clk_ok through an AND, as in the IP. seq_tb prints 584 checks and 0 failures (`signoff sim signoff/essgmf.toml seq_tb --corner tt`, RTL with the model). It takes about 14 s in Icarus, most of it in the model's 1 ns step.
 
 The planted fault tests/faults/seq_refresh_period_long.patch makes every refresh period below N_REF one clock too long. Applied to a copy, it gave 185 failures in seq_tb.
 
 ## Reset test
 
-seq_reset (tb/seq_reset.sv) powers up four sequencers at time zero and reads qfg_rst and ready 1 ps after time zero, after every clock edge and after every change of en or bias_ok, for 20 us. gclk is read from the first falling edge of the clock. bias_ok follows en 600 ns later and falls with it.
+seq_reset (tb/seq_reset.sv) powers up five sequencers at time zero and reads qfg_rst and ready 1 ps after time zero, after every clock edge and after every change of en or bias_ok, for 20 us. gclk is read from the first falling edge of the clock. bias_ok follows en 600 ns later and falls with it.
 
 | case | en at power-on | clock at power-on | then |
 |---|---|---|---|
@@ -79,6 +90,7 @@ seq_reset (tb/seq_reset.sv) powers up four sequencers at time zero and reads qfg
 | 1 | high, set at time zero | high | stays high |
 | 2 | low | low | pulses of 3 to 2600 ns, then high |
 | 3 | low | high | falls during the wake and after ready, then high |
+| 4 | high | low | clock stopped low after ready with the gates released, bias_ok lowered by clk_ok 0.9 us later, clock back 3 us later and clk_ok 0.1 us after it |
 
 Every case must end with ready high. seq_reset prints unknown = 0 and outputs_checked = 3 (`signoff sim signoff/essgmf.toml seq_reset --corner tt`, RTL). The same test run by hand in Icarus on the sequencer before the always_comb change printed unknown = 1341, all from case 0.
 
