@@ -603,3 +603,46 @@ The output noise is 248 uV at tt against the 200 uV stretch (CI's run of f75508d
 - M1 at 16u/6u: the noise bench gave 73.5 uV at tt, a figure far under the kT/C floor of these capacitors, so the operating point of that copy must have failed. It was not examined further.
 
 The first trial is the way to the stretch. It needs the vqb shift re-centred for the crossing, the drawn integ_a2 changed (M1 is inside it) and every row rerun, and a second step (a longer M1 still, or less degeneration with larger capacitors) to reach 200 uV. noise_200uv stays listed.
+
+## Stopped clock: clock-activity detector
+
+The sequencer holds its state without a clock, and in the settled state it releases the QFG gates 1008 of every 1024 clocks, so a clock that the system gates off almost always stops with the gates released and ready high. The nodes then drift by gate tunnelling (0.04 mV/us at fast_hot) until the filter fails. We added a clock-activity detector, cells/clock_detect.sp, placed beside the sequencer on the always-on supply in both sequencer includes (benches/sequencer.sp and benches/sequencer_gates.sp), so every bench that holds a sequencer holds the detector too.
+
+### Design
+
+- Two timers of 0.4 pF each (cap_cmim, 16.3 um square) are charged by two 0.15u/10u pMOS in series, about 0.29 uA. The low timer is discharged by an nMOS on the clock pin in every high phase, the high timer by an nMOS on NAND(clk, en) in every low phase. A clock stopped low lets the low timer charge, a clock stopped high the high timer.
+- A NOR of the two timers gives clk_ok. Its threshold is about 0.6 V, which the charging current reaches in about 0.8 us.
+- clk_ok gates the sequencer's bias_ok input (AND), which holds the sequencer in reset and lowers ready through seq_supply's ready gate. The QFG gates are tied by an OR of the sequencer's qfg_rst with the inverted flag, on the always-on supply.
+- While en is low the current sources are off (gates on enb) and both timers are held empty, so clk_ok is high from enable on and a running clock adds no delay to the wake. The NAND stops toggling in power-down, so a clock that runs then costs nothing.
+
+The long pMOS current hardly moves over the corners (a single 0.15u/20u pMOS at 0.3 V from the supply gave 0.29 uA at tt, 0.27 uA at slow_cold and 0.35 uA at fast_hot in a DC trial, not kept), because mobility and threshold cancel at the cold corner. A running clock leaves each timer charging for at most one half period, about 32 ns, so it peaks at 19 to 30 mV against a trip level of 570 to 660 mV.
+
+When the clock returns, its first phase of each level empties the charged timer, clk_ok rises and the sequencer starts from its first count. The 16 MHz clock source moved from benches/sequencer.sp and benches/sequencer_gates.sp to benches/clock.sp, which every bench that used them now includes, so the clock_stop bench can bring its own clock.
+
+### Figures
+
+The clock_stop bench enables the whole filter at 1 us with the 200 kHz tone of the wake bench, stops the clock at 4.08 us (high, clk_stop 1) or 4.11 us (low, clk_stop 0), in the released part of a refresh period, and restarts it 40 us later at the same phase. The run fails if ready is not high and the gates are not released at the stop. Runs: `signoff sim -j 2 signoff/essgmf.toml clock_stop --corner CORNER --at clk_stop=0,1`, integ_a2 extracted and the rest schematic.
+
+| clock_stop bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| clk_ok falls after the stop, low / high | 0.841 / 0.828 us | 0.933 / 0.932 us | 0.680 / 0.653 us |
+| every QFG gate tied, low / high | 0.841 / 0.828 us | 0.935 / 0.934 us | 0.680 / 0.653 us |
+| ready low, low / high | 0.842 / 0.829 us | 0.936 / 0.935 us | 0.681 / 0.654 us |
+| QFG nodes against vqb, 2 to 40 us after the stop | 0.0025 mV | 0.0041 mV | 0.0010 mV |
+| output amplitude error over the same window | 0.00005 dB | 0.00004 dB | 0.00005 dB |
+| output common-mode error over the same window | 0.245 mV | 0.235 mV | 0.224 mV |
+| ready again after the clock's return, low / high | 1.519 / 1.487 us | 1.519 / 1.488 us | 1.519 / 1.487 us |
+| timer peak with the clock running / timer at the trip | 22.5 / 604 mV | 19.5 / 574 mV | 30.4 / 657 mV |
+| detector current with the clock running | 0.80 uA (0.96 uW) | 0.63 uA (0.72 uW) | 1.09 uA (1.44 uW) |
+
+Every row of the section "STOPPED CLOCK" in signoff/essgmf.toml is met at the three corners for both stop levels, and clk_ok never fell from enable to the stop. Each corner's pair of runs took 3.6 to 4.5 minutes of wall time on two cores.
+
+The wake bench at tt with the detector in place gave the release at 1.440 us and ready at 1.691 us after enable, 0.0049 dB of amplitude error and 0.248 mV of common-mode error (`signoff sim signoff/essgmf.toml wake --corner tt`, integ_a2 extracted), the figures of the last CI run. The pd bench gave 0.671 uA at fast_hot and 0.020 uA at tt, with the detector taking 0.026 and 0.003 uA of them, where CI's run of the same bench without the detector gave 0.64 and 0.017 uA (`signoff sim signoff/essgmf.toml pd --corner fast_hot`, and `--corner tt`, integ_a2 extracted). The QFG gates stayed tied and ready low in both runs. The power bench does not hold the sequencer or the detector, and gave 213.09 uW at tt as before. With the detector's 0.96 uW at tt the supply power comes to about 214 uW before the sequencer's own clock power.
+
+### Sequencer testbenches
+
+The RTL did not change. seq_tb feeds both sequencers and their monitors bias_ok AND clk_ok, and stops the clock low and then high after ready with the gates released. clk_ok falls 0.9 us later, and 1 ps after it both sequencers must show qfg_rst high and ready low with no gated clock edge in between. After 3 us the clock returns, clk_ok rises one clock later, and the monitors check the release and ready at their counts. seq_reset has a fifth case in which the clock stops low after ready and clk_ok lowers bias_ok. seq_tb prints 584 checks and 0 failures, and seq_reset unknown = 0 with outputs_checked = 3 (`signoff sim signoff/essgmf.toml seq_tb seq_reset --corner tt`, RTL with the model). In a scratch copy with the counter's asynchronous reset removed, seq_tb failed the new checks, and with the planted refresh fault applied it gave 199 failures in 573 checks.
+
+### Failures met
+
+- The first clock_stop run stopped with "indexing a scalar (wake_starts)". The wake measure indexes wake_starts and its own results, and ngspice makes a vector of length 1 a scalar, so the measure needs at least two starts. The bench now passes two, 2 us after the stop and the moment the gates are tied, and prints both.
