@@ -637,7 +637,7 @@ The clock_stop bench enables the whole filter at 1 us with the 200 kHz tone of t
 
 Every row of the section "STOPPED CLOCK" in signoff/essgmf.toml is met at the three corners for both stop levels, and clk_ok never fell from enable to the stop. Each corner's pair of runs took 3.6 to 4.5 minutes of wall time on two cores.
 
-The wake bench at tt with the detector in place gave the release at 1.440 us and ready at 1.691 us after enable, 0.0049 dB of amplitude error and 0.248 mV of common-mode error (`signoff sim signoff/essgmf.toml wake --corner tt`, integ_a2 extracted), the figures of the last CI run. The pd bench gave 0.671 uA at fast_hot and 0.020 uA at tt, with the detector taking 0.026 and 0.003 uA of them, where CI's run of the same bench without the detector gave 0.64 and 0.017 uA (`signoff sim signoff/essgmf.toml pd --corner fast_hot`, and `--corner tt`, integ_a2 extracted). The QFG gates stayed tied and ready low in both runs. The power bench does not hold the sequencer or the detector, and gave 213.09 uW at tt as before. With the detector's 0.96 uW at tt the supply power comes to about 214 uW before the sequencer's own clock power.
+The wake bench at tt with the detector in place gave the release at 1.440 us and ready at 1.691 us after enable, 0.0049 dB of amplitude error and 0.248 mV of common-mode error (`signoff sim signoff/essgmf.toml wake --corner tt`, integ_a2 extracted), the figures of the last CI run. The pd bench gave 0.671 uA at fast_hot and 0.020 uA at tt, with the detector taking 0.026 and 0.003 uA of them, where CI's run of the same bench without the detector gave 0.64 and 0.017 uA (`signoff sim signoff/essgmf.toml pd --corner fast_hot`, and `--corner tt`, integ_a2 extracted). The QFG gates stayed tied and ready low in both runs. The startup bench at tt gave ready at 13.19 us, 7.75 mV of output common mode and 0.0002 mV on the QFG nodes, as before. The supply bench at tt gave no drop of bias_ok or ready and 3.756 mV on the worst QFG node, against 3.728 mV from the same bench on the parent commit without the detector (both `signoff sim ... --corner tt`, integ_a2 extracted). The function and startup_slow benches were not rerun. The power bench does not hold the sequencer or the detector, and gave 213.09 uW at tt as before. With the detector's 0.96 uW at tt the supply power comes to about 214 uW before the sequencer's own clock power.
 
 ### Sequencer testbenches
 
