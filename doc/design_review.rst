@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), and by the model, the sequencer's benches, the synthesized sequencer and the crossing fix (rows 22 to 29), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
+Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), by the model, the sequencer's benches, the synthesized sequencer and the crossing fix (rows 22 to 29), and by a review of the drawn, modelled and sequenced filter that read the netlists, the layout script and the extraction and ran its own decks (rows 30 to 34), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 11
      - If the clock stops after ready, the QFG nodes drift (the plan estimated 0.1 mV/us at fast_hot; the gm_cell bench gives 0.04 mV/us) while ready stays high.
      - Serious
-     - The pin table states that clk must run whenever en is high. The no-clock mode is limited to a clock that has been absent since enable.
-     - README pin table. ``make hold`` with the refresh off shows the drift (recorded in the design notes).
+     - The pin table first stated that clk must run whenever en is high, which does not protect a user whose system gates the clock. A clock-activity detector now ties the gates and lowers ready while the clock is absent (row 31).
+     - clock_stop rows at every corner (row 31). ``make hold`` with the refresh off shows the drift (recorded in the design notes).
    * - 12
      - A slow or RC-shaped power-on with en tied to vdd. A 50 us ramp released the QFG nodes at 0.63 V and left them 146 to 152 mV off vqb with ready high, and an RC rise (tau 5 us) left them 37 mV off. The ramp detector cannot see the tail of an RC rise or a slow ramp.
      - Serious
@@ -90,8 +90,8 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 16
      - The power row leaves out the sequencer's 16 MHz clock power.
      - Minor
-     - The sequencer is synthesized onto the kit's cells (make gates) and its transistor netlist is in the pd bench with the clock running. The power bench cannot hold it yet, because ngspice stops with "timestep too small" in the kit flip-flops once they toggle.
-     - pd_current row at every corner; pending (power_synthesized_sequencer) for the power row.
+     - The sequencer is synthesized onto the kit's cells (make gates) and its transistor netlist is in the pd bench with the clock running. The power row now holds the routed sequencer's power from OpenSTA (row 34), because ngspice stops with "timestep too small" in the kit flip-flops once they toggle.
+     - pd_current row at every corner; power row at tt (row 34).
    * - 17
      - A power-on ramp slower than the detector (100 us) raises bias_ok and ready with the supply near 0.7 V. The QFG nodes stay within 4 mV of vqb, but the output common mode is up to 74 mV off vcm at fast_hot until the supply is up, with ready high.
      - Serious
@@ -157,3 +157,28 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Minor
      - M2's gate runs on Metal1 past the channel before its via.
      - integ_a2 sign-off (DRC, LVS).
+   * - 30
+     - With the input quiet, the drawn integ_a2 put a line on the differential output at the refresh frequency: 32.9 uV at 666.7 kHz and 19.4 uV at 1.333 MHz at tt (34.6 and 26.0 uV at fast_hot), in the passband of a low-IF receiver. The extraction coupled outn to rst (0.438 fF) and to rstb (0.120 fF), and outp to neither, and the outputs' wiring was unbalanced (81.7 against 74.5 fF, and 3.28 fF from outp to xgb_sn with no mirror).
+     - Serious
+     - The output tracks and spines of integ_a2 are mirror images about a supply, a vss track shields rst and rstb from both outputs, and each output spine has vss on both sides. outn to rst is now 0.0015 fF, outn to rstb and outp to xgb_sn under 0.01 fF, and the outputs carry 84.5 and 83.8 fF.
+     - refresh_line row (at most 5 uV for each of the first four harmonics, whole filter with integ_a2 extracted, every corner); refresh_line_mismatch (10 seeds at tt, reported); integ_a2 sign-off.
+   * - 31
+     - The settled sequencer releases the QFG gates 1008 clocks in 1024, so a clock gated off by the system almost always stops with them released. The nodes then drift, and where tunnelling leaves them the filter has -23.8 dB of DC gain and a 0.586 MHz cutoff at tt, with ready high.
+     - Serious
+     - A clock-activity detector (clock_detect) on the always-on supply. Two 0.4 pF timers, each charged by about 0.29 uA and emptied by one phase of the clock, flag a clock stopped low or high within about 0.9 us. The flag ties every QFG gate through the IP's qfg_rst, holds the sequencer in reset through its bias_ok input, which lowers ready, and the sequencer wakes again by its normal sequence when the clock returns. The detector is off in power-down.
+     - clock_stop rows at every corner, clock stopped low and high with the gates released: gates tied and ready low within 2 us, QFG nodes within 10 mV and the output within the wake limits from 2 to 40 us after the stop, ready again within 5 us of the clock's return, no flag while the clock runs; pd_current and power rows with the detector; seq_tb and seq_reset cases of a stop after ready.
+   * - 32
+     - The design record was stale in places: rows 2, 4, 5 and 12 of this table gave earlier sizes, refresh widths and bench contents, and the pair_saturation reason gave the headroom as 0.41 V needed against 0.32 V where the design notes gave 0.54 V against 0.45 V.
+     - Minor
+     - Rows 2 to 5 and 12 give the present circuit. Both forms of the headroom describe the same shortfall (one counts the stack, the other the lower device's VGS with the 0.13 V of swing and offset added). On the present circuit the stack needs 0.40 V and has 0.31 V at fast_hot, trim 000, input 30 mV high.
+     - None needed. The figures come from the gm_cell bench at fast_hot (schematic).
+   * - 33
+     - The extraction of integ_a2 held two floating nets of 7.8 fF near the degeneration resistors, and a QFG switch dummy with 1.94 pm2 of source area and 20 um of perimeter.
+     - Minor
+     - Neither is in the drawing. The floating nets are the rppd bodies, which Magic extracts as nodes of their own and leaves unconnected (7.8 fF spread along 26 kOhm, about 0.2 ns). The dummy's area is the QFG net's Metal1, which the extractor gives to a device whose source and drain share one net. Each drawn dummy end is a 0.3 um contact head, 0.1005 pm2 and 1.34 um, which the schematic now carries.
+     - integ_a2 sign-off (LVS); refresh_line and qfg rows with the extracted integ_a2.
+   * - 34
+     - The power row still left out the running sequencer. With the kit cells' routed wire loads on every net ngspice still stopped with "timestep too small" in three recorded attempts (at 0.40 to 0.88 us).
+     - Minor
+     - The power bench adds the routed sequencer's power from OpenSTA's report_power, with the extracted wire loads, the typical Liberty and the activity of an Icarus run of the routed netlist over the same two refresh periods after ready, to the whole filter's transient power with the sequencer co-simulated. OpenSTA's figure is about twice what a transistor run of the synthesized sequencer gave, and the row takes the larger.
+     - power row at tt (245.6 uW); power_filter and power_sequencer rows report the two parts.
