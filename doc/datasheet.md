@@ -8,13 +8,14 @@ essgmf is a fully differential fourth-order Butterworth gm-C low-pass filter wit
               ^   (gm_in, gm_fb)     |  ^ (gm_fwd,       ^   (gm_in, gm_fb)    |  ^
               +------- -1 -----------+  +- gm_damp)      +------- -1 ----------+  +- gm_damp
  iref, en, trim -> bias -> vbn, vcm, vqb, bias_ok -> essgmf_seq (clk) -> qfg_rst -> drivers -> rst, rstb
+                               clk -> clock_detect -> resets essgmf_seq, ties qfg_rst, lowers ready while clk is stopped
 ```
 
 ## Sources of the figures
 
 Every figure below names its run and its view:
 
-- **extracted**: the whole filter with the drawn integ_a2 from its extracted layout (capacitance only) and every other block from its schematic, from CI's whole `signoff run signoff/essgmf.toml` of commit f75508d. This is the view of the specification's -3 dB row.
+- **extracted**: the whole filter with the drawn integ_a2 from its extracted layout (capacitance only) and every other block from its schematic, from CI's whole `signoff run signoff/essgmf.toml` of commit 74a28b0. This is the view of the specification's -3 dB row.
 - **schematic**: a block bench that holds no drawn block (the gm_cell bench), from the same run.
 - **model**: the real-number model (model/essgmf_model.sv) with parameters from block benches at the same corner, from the model bench of the same CI run or from the make targets named in the row (recorded in doc/model.md).
 
@@ -29,7 +30,7 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, slow passives) and f
 | vcm | out | common-mode reference for the stage ahead, 1 MOhm load at most |
 | iref | in | 10 uA into the IP, opened in power-down |
 | en | in | 1 enables, CMOS at vdd |
-| clk | in | 16 MHz to the sequencer, must run whenever en is high |
+| clk | in | 16 MHz to the sequencer and the clock detector |
 | trim2..0 | in | static, 100 is nominal |
 | ready | out | 1 once the output is settled |
 | bias_ok | out | 1 once the tails carry about 80% of their current, the supply is above its level and no longer rising faster than about 25 mV/us |
@@ -50,7 +51,7 @@ en may be tied to vdd. bias_ok then waits for the supply to pass its level (0.90
 
 ## Characteristics
 
-Min and max are over tt, slow_cold and fast_hot (and over -40, 27 and 85 C for the -3 dB frequency), typical is tt at 27 C. All are from CI's whole run of commit f75508d unless the run says otherwise.
+Min and max are over tt, slow_cold and fast_hot (and over -40, 27 and 85 C for the -3 dB frequency), typical is tt at 27 C. All are from CI's whole run of commit 74a28b0 unless the run says otherwise. Where a row prints one value for each node or loop, typical is the worst of them at tt.
 
 | parameter | conditions | min | typ | max | unit | specification | view | run |
 |---|---|---|---|---|---|---|---|---|
@@ -60,33 +61,44 @@ Min and max are over tt, slow_cold and fast_hot (and over -40, 27 and 85 C for t
 | DC gain | input common mode vcm +/- 30 mV | -0.42 | -0.34 | -0.16 | dB | -1 to 1 | extracted | ac |
 | integrator DC gain, 2 Gm R | one gm_cell with its bias and CMFB | 33.5 | 35.7 | 38.5 | dB | at least 30 (own) | schematic | gm_cell |
 | HD3 | 200 mVpp differential at 200 kHz | -52.6 | -51.1 | -48.4 | dBc | at most -35 | extracted | hd3 |
+| HD3 / DC gain where the input pair's upper device is furthest into triode | fast_hot, trim 000, input 30 mV high | | | -49.3 / -0.33 | dBc / dB | at most -35 / -1 to 1 (own) | extracted | hd3, ac |
 | output noise | differential, 1 kHz to 2 MHz, estimated from .noise | | 248 | | uV rms | at most 300 (200 stretch) | extracted | noise, tt only |
-| two-tone rejection | equal 200 kHz and 6 MHz tones | 60.4 | 62.9 | 65.0 | dB | at least 40 | extracted | function |
-| untrimmed output offset, sigma | inputs at vcm, 30 seeds at tt and 10 at the others | 6.3 | 7.2 | 7.7 | mV | reported | extracted | offset |
-| integrator output common mode against vcm | 10 seeds, every integrator | -0.4 | | 15.3 | mV | -30 to 30 (own) | extracted | offset |
-| CMFB phase margin | four loops, gates tied and released, trim 000, 100 and 111 | 58.3 | 67.7 | 78.0 | deg | at least 45 | extracted | cmfb |
-| supply power | enabled and settled, vdd and iref pins, sequencer in Icarus | | 213.1 | | uW | at most 270 | extracted | power, tt only |
-| power-down current | vdd and iref pins, synthesized sequencer with its clock running | 0.017 | 0.017 | 0.64 | uA | at most 1 | extracted | pd |
+| two-tone rejection | equal 200 kHz and 6 MHz tones | 60.4 | 63.0 | 65.0 | dB | at least 40 | extracted | function |
+| untrimmed output offset, sigma | inputs at vcm, 30 seeds at tt and 10 at the others | 6.2 | 7.2 | 7.6 | mV | reported | extracted | offset |
+| integrator output common mode against vcm | 10 seeds, every integrator | -0.5 | | 15.3 | mV | -30 to 30 (own) | extracted | offset |
+| CMFB phase margin | four loops, gates tied and released, trim 000, 100 and 111 | 58.3 | 61.1 | 78.0 | deg | at least 45 | extracted | cmfb |
+| supply power | enabled and settled, vdd and iref pins: the filter with the sequencer co-simulated and the clock detector, plus the routed sequencer | | 246.4 | | uW | at most 270 | extracted; the sequencer's 32.3 uW from OpenSTA on the routed netlist | power, tt only |
+| supply power, filter part | as above, transient average over two refresh periods after ready | | 214.1 | | uW | reported (own) | extracted | power, tt only |
+| supply power, sequencer part | report_power, typical Liberty, extracted wire loads, activity of an Icarus run of the routed netlist | | 32.3 | | uW | reported (own) | routed, Liberty | power, tt only |
+| power-down current | vdd and iref pins, synthesized sequencer with its clock running | 0.020 | 0.020 | 0.67 | uA | at most 1 | extracted | pd |
 | qfg_rst release after enable | | 1.38 | 1.44 | 1.57 | us | at most 5 (own) | extracted | wake |
 | ready after enable | | 1.63 | 1.69 | 1.82 | us | at most 5 (own) | extracted | wake |
-| amplitude error from 5 us after enable | 200 kHz tone | 0.003 | 0.005 | 0.007 | dB | at most 1 | extracted | wake |
+| amplitude error from 5 us after enable | 200 kHz tone | 0.00002 | 0.00004 | 0.00005 | dB | at most 1 | extracted | wake |
 | common-mode error from 5 us after enable | 200 kHz tone | 0.23 | 0.25 | 0.25 | mV | at most 10 | extracted | wake |
-| amplitude / common-mode error from ready | 200 kHz tone | 0.003 / 0.23 | 0.005 / 0.25 | 0.007 / 0.25 | dB / mV | at most 1 / 10 (own) | extracted | wake |
-| QFG node error through the release edges | edges 50 ps to 5 ns, skew -1 to 1 ns | 0.14 | 0.49 | 0.68 | mV | at most 10 | extracted | qfg |
-| QFG node error after one refresh | nodes started 100 and 200 mV off | 0.016 | 0.028 | 0.069 | mV | at most 2 (own) | extracted | refresh |
+| amplitude / common-mode error from ready | 200 kHz tone | 0.001 / 0.23 | 0.003 / 0.25 | 0.003 / 0.25 | dB / mV | at most 1 / 10 (own) | extracted | wake |
+| QFG node error through the release edges | edges 50 ps to 5 ns, skew -1 to 1 ns | 0.15 | 0.61 | 0.73 | mV | at most 10 | extracted | qfg |
+| QFG node error after one refresh | nodes started 100 and 200 mV off | 0.016 | 0.030 | 0.069 | mV | at most 2 (own) | extracted | refresh |
 | output common mode after power-on | 10 us ramp, 10 us later | 4.6 | 7.8 | 10.6 | mV | at most 25 | extracted | startup |
 | ready after the start of a 10 us power-on ramp | en tied to vdd | 12.94 | 13.19 | 13.44 | us | at most 15 (own) | extracted | startup |
+| refresh line on the output | input quiet, largest of the first four harmonics of 666.7 kHz | 0.14 | 0.15 | 0.16 | uV | at most 5 (own) | extracted | refresh_line |
+| refresh line on the output, mismatch | as above, 10 seeds at tt | | 0.21 | | uV | reported (own) | extracted | refresh_line |
+| QFG gates tied after the clock stops | clock stopped low or high after ready | 0.65 | 0.84 | 0.93 | us | at most 2 (own) | extracted | clock_stop |
+| ready low after the clock stops | same runs | 0.65 | 0.84 | 0.94 | us | at most 2 (own) | extracted | clock_stop |
+| QFG node error / output amplitude / common-mode error while the clock is stopped | 2 to 40 us after the stop | 0.0007 / 0.000001 / 0.22 | 0.0025 / 0.00001 / 0.24 | 0.0041 / 0.00001 / 0.24 | mV / dB / mV | at most 10 / 1 / 10 (own) | extracted | clock_stop |
+| ready again after the clock returns | same runs | 1.49 | 1.52 | 1.52 | us | at most 5 (own) | extracted | clock_stop |
 | output common mode from ready, slow power-on | 50 us ramp, RC rise with tau = 5 us and 100 us ramp | 4.6 | 8.0 | 10.9 | mV | at most 25 (own) | extracted | startup_slow |
-| QFG node error from ready, slow power-on | same runs | 0.32 | 0.52 | 0.68 | mV | at most 10 (own) | extracted | startup_slow |
+| QFG node error from ready, slow power-on | same runs | 0.31 | 0.54 | 0.68 | mV | at most 10 (own) | extracted | startup_slow |
 | supply at which bias_ok falls | falling supply, filter running | 0.893 | 0.958 | 1.024 | V | 0.85 to 1.1 (own) | extracted | model (its wake deck) |
-| QFG node error under supply ripple and steps | 5 mV at 0.1, 1 and 10 MHz, 30 mV steps; bias_ok and ready never fall | 1.9 | 2.2 | 5.0 | mV | at most 10 (own) | extracted | supply |
-| integ_a2 unity-gain frequency | integ_a2 alone | 1.657 | 1.755 | 1.883 | MHz | 1.3 to 2.6 (own) | extracted | integ_a2 sign-off |
+| QFG node error under supply ripple and steps | 5 mV at 0.1, 1 and 10 MHz, 30 mV steps; bias_ok and ready never fall | 1.9 | 3.8 | 5.1 | mV | at most 10 (own) | extracted | supply |
+| integ_a2 unity-gain frequency | integ_a2 alone | 1.654 | 1.752 | 1.879 | MHz | 1.3 to 2.6 (own) | extracted | integ_a2 sign-off |
 
 "Own" marks a row of the project's own in signoff/essgmf.toml rather than a limit of the specification. Margins of every device in the gm_cell over the input common-mode range and trim codes are in the README's results table.
 
 ## Wake, ready and power-down
 
-With en high the bias starts, and bias_ok rises once the tails carry about 80% of their current and the supply is above its level. The sequencer leaves reset two clocks later, releases the QFG gates after 18 more clocks and raises ready 4 clocks after the release. After each release it ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 32 refreshes, and from 3.02 ms after the release ties the nodes for 16 clocks in every 1024. en falling turns everything off at once, with qfg_rst high and ready low. A clock absent from enable on leaves the QFG gates tied and ready low, and the filter still works in that state.
+With en high the bias starts, and bias_ok rises once the tails carry about 80% of their current and the supply is above its level. The sequencer leaves reset two clocks later, releases the QFG gates after 18 more clocks and raises ready 4 clocks after the release. After each release it ties every QFG node to its bias for 16 clocks in every 24, doubles the period after every 32 refreshes, and from 3.02 ms after the release ties the nodes for 16 clocks in every 1024. en falling turns everything off at once, with qfg_rst high and ready low.
+
+A clock detector (clock_detect) on the always-on supply watches the clock while en is high. Two timers of 0.4 pF, charged by about 0.29 uA each and emptied by the clock's high and low phases, flag a clock stopped at either level. The flag ties every QFG gate, holds the sequencer in reset and lowers ready, 0.65 to 0.94 us after the stop (clock_stop bench, extracted), and the filter works on with its gates tied: from 2 to 40 us after the stop every QFG node stays within 0.005 mV of its bias and the output within 0.24 mV and 0.0001 dB of its final common mode and amplitude. When the clock returns the sequencer runs its whole wake again, and ready rises 1.49 to 1.52 us later. A clock absent from enable on leaves the QFG gates tied and ready low in the same way. The detector draws 0.8 uA at tt while the clock runs and is off in power-down (0.026 uA of the power-down current at fast_hot).
 
 | step | clocks | time at 16 MHz |
 |---|---|---|
@@ -99,7 +111,9 @@ With en high the bias starts, and bias_ok rises once the tails carry about 80% o
 
 In the whole filter (wake bench, extracted) the release comes 1.38 to 1.57 us and ready 1.63 to 1.82 us after enable, so bias_ok rises about 0.2 us after enable. ready is gated by en and bias_ok on the always-on supply, and the QFG gates are tied whenever either is low, so an unpowered sequencer cannot open them.
 
-In power-down the sequencer's supply is opened by a header switch (seq_supply), so its leakage and its clock gate's toggling do not count. The pd bench holds the synthesized sequencer as the kit's transistor cells with the 16 MHz clock running.
+In power-down the sequencer's supply is opened by a header switch (seq_supply), so its leakage and its clock gate's toggling do not count. The pd bench holds the synthesized sequencer as the kit's transistor cells and the clock detector with the 16 MHz clock running.
+
+The supply power row adds two parts. The filter's part is a transient average of the vdd and iref pins over two refresh periods after ready, with the sequencer co-simulated and the clock detector, switch and ready gate at transistor level. The sequencer's part comes from OpenSTA's report_power on the routed sequencer (typical Liberty, extracted wire loads) with the switching activity of an Icarus run of the routed netlist over the same window, because ngspice stops with "timestep too small" in the kit's flip-flops once they toggle. OpenSTA's figure is about twice what a partial transistor run of the synthesized sequencer gave, and the row takes the larger.
 
 The sequencer is described in doc/sequencer.md. Its flow figures come from the seq_flow bench (stock ORFS on sg13g2_stdcell, routed, RCX parasitics, slow and fast corners with a 5% derate).
 
@@ -145,15 +159,15 @@ All curves are drawn by doc/plots/plot_curves.py from the runs of `make curves`,
 
 ## Layout
 
-integ_a2 is drawn from the kit's generated devices by a Magic script (layout/integ_a2.tcl), and passes DRC, LVS and extraction in its own sign-off (signoff/integ_a2.toml, SIGNOFF PASS). The other three integrators, the bias and the drivers are not drawn yet, so the IP's area is an estimate. The estimate leaves out the sequencer (routed by its flow, beside the IP) and its supply switch with 2 pF of decoupling (seq_supply).
+integ_a2 is drawn from the kit's generated devices by a Magic script (layout/integ_a2.tcl), and passes DRC, LVS and extraction in its own sign-off (signoff/integ_a2.toml, SIGNOFF PASS). The other three integrators, the bias and the drivers are not drawn yet, so the IP's area is an estimate. The estimate leaves out the sequencer (routed by its flow, beside the IP), its supply switch with 2 pF of decoupling (seq_supply) and the clock detector (two 0.4 pF timers and five kit cells).
 
 | block | area | source |
 |---|---|---|
-| integ_a2 | 16,508 um2 | measured from its GDS |
-| the rest of the IP | 92,916 um2 | estimated from the netlists |
-| total | 109,424 um2 | area bench, reported |
+| integ_a2 | 16,570 um2 | measured from its GDS |
+| the rest of the IP | 93,240 um2 | estimated from the netlists |
+| total | 109,810 um2 | area bench, reported |
 
-By the project's own measurement of the GDS, the largest distance from an N+ area outside a well to a substrate tie is 12.2 um and the smallest space beside a wide Metal2 to Metal5 line is 2.6 um. The kit's DRC judges both rules. The extracted integ_a2 moves the filter's -3 dB frequency at tt and 27 C by -0.32% against the schematic (0.977 to 0.974 MHz, ac bench).
+By the project's own measurement of the GDS, the largest distance from an N+ area outside a well to a substrate tie is 12.7 um and the smallest space beside a wide Metal2 to Metal5 line is 2.6 um. The kit's DRC judges both rules. The extracted integ_a2 moves the filter's -3 dB frequency at tt and 27 C by -0.30% against the schematic (0.977 to 0.974 MHz, ac bench). The output tracks and spines are mirror images about a supply and a vss track shields rst and rstb from both outputs, so the extraction couples each output to rst and rstb by under 0.002 fF, and the refresh line on the output stays under 0.16 uV at every corner.
 
 ![integ_a2 layout](integ_a2_layout.png)
 
@@ -161,8 +175,7 @@ By the project's own measurement of the GDS, the largest distance from an N+ are
 
 Every item below is listed in signoff/pending and printed by CI.
 
-- **Input pair's upper device at fast_hot.** Its saturation margin (a row of the project's own) is -26.8 mV at fast_hot with trim 000 and the input common mode 30 mV high (gm_cell bench, schematic). With equal input and output common modes, the two devices of a pair side need about 0.41 V there and have 0.32 V, and three attempts (an upper device of W/L 12 and 4, and a cascode gated from vcm) traded the margin for integrator gain, HD3 or DC-gain spread (design notes). The filter's rows at fast_hot still hold: the DC gain is -0.42 dB with the input 30 mV off vcm, and HD3 is -52.6 dBc with the input at vcm.
-- **Clock power in the supply power.** The power bench holds the sequencer in Icarus, because ngspice stops with "timestep too small" in the kit's flip-flops once they toggle (thirteen solver and bench settings tried, design notes). A partial run of the synthesized sequencer alone gave 12.1 uW at tt, which would put the supply power near 225 uW against 270 uW. That figure is an estimate from a window shorter than a refresh period.
-- **Output noise stretch.** 248 uV rms at tt against the 200 uV stretch (the 300 uV limit is met). The M1 loads dominate the noise factor of 8.8, and their doubled width for the low-supply headroom added 11 uV. No attempt on the stretch has been made.
+- **Input pair's upper device at fast_hot.** Its saturation margin (a row of the project's own) is -26.8 mV at fast_hot with trim 000 and the input common mode 30 mV high (gm_cell bench, schematic). With equal input and output common modes the two devices of a pair side need 0.40 V of VDS there and have 0.31 V, and three recorded attempts (an upper device of W/L 12 and 4, and a cascode gated from vcm) traded the margin for integrator gain, HD3 or DC-gain spread, so the row is marked out of reach. At that point the filter still meets its rows: HD3 is -49.3 dBc and the DC gain -0.33 dB (extracted).
+- **Output noise stretch.** 248 uV rms at tt against the 200 uV stretch (the 300 uV limit is met). The M1 loads dominate the noise factor of 8.8. One recorded trial (M1 at 16u/4u) gave 219.6 uV at tt on the schematic but left M2 short at the slow-MOS, fast-passives, hot, low-supply crossing, and was not kept.
 
-The sequencer's power-up on its switched supply was seen only in trial runs at tt and fast_hot, for the same reason as the clock power. In power-down the pd bench shows the QFG gates tied and ready low at every corner.
+The sequencer's power-up on its switched supply was seen only in trial runs at tt and fast_hot, because ngspice stops in the kit's flip-flops once they toggle. In power-down the pd bench shows the QFG gates tied and ready low at every corner.
