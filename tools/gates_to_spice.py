@@ -5,7 +5,7 @@ import re
 import sys
 import tomllib
 
-from spef import SpefError, net_capacitance, plain
+from spef import SpefError, net_capacitance
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}  # the kit's output pin names
