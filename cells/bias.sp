@@ -73,9 +73,9 @@ xrv vs vss vss rppd w=0.5u l=20u
 *   trim 111, while M1 was -3.1 mV short at fast_hot with 1.14 V, trim 000.
 * xrq balances M1 against M2 with slow MOS, fast passives, 85 C and 1.14 V at trim 111,
 * where the two have the least margin between them (gm_cell bench).
-xm1r xr cmir vdd vdd sg13_lv_pmos w=48u l=2u ng=6
+xm1r xr cmir vdd vdd sg13_lv_pmos w=48u l=2.5u ng=6
 xm2r cmir vqb xr vdd sg13_lv_pmos w=33u l=0.18u ng=3
-xrq cmir vqb vss rppd w=2u l=62u
+xrq cmir vqb vss rppd w=2u l=56u
 * The sink is cascoded, since the QFG nodes follow the supply through C_2 and cmi
 * while an uncascoded sink let vqb follow it by only 0.83 (a 50 mV step left every
 * node 8 mV off in a trial wake-bench run with the step, tt).

@@ -20,8 +20,8 @@ xtb sb vbn vss vss sg13_lv_nmos w=8u l=2u
 * DIODE
 * half the width of a load M1 at half its current, so cmo is the loads' gate
 * voltage when the output common mode equals vcm
-xd cmo cmo vdd vdd sg13_lv_pmos w=8u l=2u
-xdd cmd cmd vdd vdd sg13_lv_pmos w=8u l=2u
+xd cmo cmo vdd vdd sg13_lv_pmos w=8u l=2.5u
+xdd cmd cmd vdd vdd sg13_lv_pmos w=8u l=2.5u
 
 * FEED-FORWARD CAPACITORS
 * 0.3 pF from each output to cmo put a zero near the cmo pole. Without them the

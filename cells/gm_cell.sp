@@ -14,8 +14,9 @@ xinnu outp inn an vss sg13_lv_nmos w=8u l=1u
 xinnl an inn sn vss sg13_lv_nmos w=1.5u l=1.5u
 
 * DEGENERATION
-* about 3/4 of 1/Gm, centred on Gm = 15.7 uS from the gm_cell bench
-xrdeg sp sn vss rppd w=0.5u l=50.8u
+* Gm = 19.8 uS at tt (gm_cell bench). A longer resistor is more linear, but the loads'
+* noise is referred to the input through Gm, and 50.8 um (15.6 uS) gave 248 uV.
+xrdeg sp sn vss rppd w=0.5u l=25u
 
 * TAILS
 * 6 uA each, wide for a low saturation voltage, since vcm leaves them only 0.2 V
@@ -23,11 +24,12 @@ xtp sp vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
 xtn sn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
 
 * SELF-CASCODE LOADS
-* M1 sets the current from cmi, L = 2u for output resistance. At 8 um wide the two
-* loads needed 0.41 V with slow MOS, 85 C and 1.14 V, where 0.37 V is left above the
+* M1 sets the current from cmi. Its noise current reaches the output undivided, so it
+* is as long as the headroom with slow MOS, fast passives, 85 C and 1.14 V allows.
+* At 8 um wide the two loads needed 0.41 V there, where 0.37 V is left above the
 * output, so M1 is 16 um wide for a lower saturation voltage.
-xm1p xp cmi vdd vdd sg13_lv_pmos w=16u l=2u ng=2
-xm1n xn cmi vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xm1p xp cmi vdd vdd sg13_lv_pmos w=16u l=2.5u ng=2
+xm1n xn cmi vdd vdd sg13_lv_pmos w=16u l=2.5u ng=2
 * M2 is the QFG device. 2 um2 of gate each keeps the tunnelling drift under 0.1 mV/us.
 * The short gate lowers its VSG and saturation voltage at that area.
 xm2p outp qfg xp vdd sg13_lv_pmos w=11u l=0.18u

@@ -13,12 +13,16 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C1 = 1.35 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics.
-* Two units a side, since the kit's Magic generator draws no MIM side over 30 um; 27.72 um
-* keeps the 2.35 pF of one 39.3 um square within 0.1%, its larger perimeter included.
-xcp1 outp vss cap_cmim w=27.72u l=27.72u
-xcp2 outp vss cap_cmim w=27.72u l=27.72u
-xcn1 outn vss cap_cmim w=27.72u l=27.72u
-xcn2 outn vss cap_cmim w=27.72u l=27.72u
+* C1 of biquad A: 4 units a side of biquad A's 21.98 um unit, under the 30 um side
+* of the kit's Magic generator. The node also holds the CMFB feed-forward 0.3 pF
+* and its drawn wiring (0.11 pF a side, extraction).
+xcp1 outp vss cap_cmim w=21.98u l=21.98u
+xcp2 outp vss cap_cmim w=21.98u l=21.98u
+xcp3 outp vss cap_cmim w=21.98u l=21.98u
+xcp4 outp vss cap_cmim w=21.98u l=21.98u
+xcn1 outn vss cap_cmim w=21.98u l=21.98u
+xcn2 outn vss cap_cmim w=21.98u l=21.98u
+xcn3 outn vss cap_cmim w=21.98u l=21.98u
+xcn4 outn vss cap_cmim w=21.98u l=21.98u
 
 .ends integ_a2

@@ -13,8 +13,20 @@ xsa vdd vss qfga vqb rst rstb qfg_switch
 xsb vdd vss qfgb vqb rst rstb qfg_switch
 
 * INTEGRATING CAPACITORS
-* C2 = 1.91 pF differential, so 2C per side to vss, less the CMFB feed-forward 0.3 pF and about 0.1 pF of node parasitics
-xcp outp vss cap_cmim w=47.9u l=47.9u
-xcn outn vss cap_cmim w=47.9u l=47.9u
+* C2 of biquad B: 6 units a side of biquad B's 21.77 um unit, so that C1/C2 is a
+* count ratio (10/6). The node also holds the CMFB feed-forward 0.3 pF and its
+* drawn wiring (0.15 pF a side, extraction).
+xcp1 outp vss cap_cmim w=21.77u l=21.77u
+xcp2 outp vss cap_cmim w=21.77u l=21.77u
+xcp3 outp vss cap_cmim w=21.77u l=21.77u
+xcp4 outp vss cap_cmim w=21.77u l=21.77u
+xcp5 outp vss cap_cmim w=21.77u l=21.77u
+xcp6 outp vss cap_cmim w=21.77u l=21.77u
+xcn1 outn vss cap_cmim w=21.77u l=21.77u
+xcn2 outn vss cap_cmim w=21.77u l=21.77u
+xcn3 outn vss cap_cmim w=21.77u l=21.77u
+xcn4 outn vss cap_cmim w=21.77u l=21.77u
+xcn5 outn vss cap_cmim w=21.77u l=21.77u
+xcn6 outn vss cap_cmim w=21.77u l=21.77u
 
 .ends integ_b1

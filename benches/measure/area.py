@@ -4,14 +4,12 @@ import sys
 
 import klayout.db as db
 
-# The drawn integrator is measured: the bounding box of its GDS. Every other
-# block is estimated from its netlist as follows.
-# - Another integrator is drawn like integ_a2, so it takes integ_a2's area
-#   with the footprint of its own integrating capacitors in place of integ_a2's.
+# Each drawn cell is measured: the bounding box of its GDS. Every other block is
+# estimated from its netlist as follows.
 # - A capacitor's footprint is its plate grown by the 0.6 um bottom-plate
 #   margin on each side and the 3 um space between plates.
-# - Every MOS or resistor takes the area per device that integ_a2 shows once
-#   its capacitor footprints are taken out, routing included.
+# - Every MOS or resistor takes the area per device that the drawn cells show
+#   together once their capacitor footprints are taken out, routing included.
 # - A kit standard cell takes its LEF size.
 # - Wiring between blocks gets no allowance.
 MARGIN_UM = 1.2 + 3.0
@@ -111,33 +109,41 @@ def drawn_area(gds):
 
 
 def main():
-    if len(sys.argv) < 5:
-        fail("usage: area.py GDS NETLIST TOP FILE...")
-    gds, netlist, top, files = sys.argv[1], sys.argv[2], sys.argv[3].lower(), sys.argv[4:]
-    drawn, drawn_um2 = drawn_area(gds)
+    arguments = sys.argv[1:]
+    gds_files = []
+    while len(arguments) >= 2 and arguments[0] == "--gds":
+        gds_files.append(arguments[1])
+        arguments = arguments[2:]
+    if not gds_files or len(arguments) < 3:
+        fail("usage: area.py --gds GDS [--gds GDS ...] NETLIST TOP FILE...")
+    netlist, top, files = arguments[0], arguments[1].lower(), arguments[2:]
+    drawn = dict(drawn_area(gds) for gds in gds_files)
+    if len(drawn) != len(gds_files):
+        fail("two GDS files hold the same top cell")
 
-    # the files' definitions replace the netlist's, so that the drawn cell is
+    # the files' definitions replace the netlist's, so that a drawn cell is
     # counted from its schematic
     subckts = {}
     read_subckts(netlist, subckts)
     for path in files:
         read_subckts(path, subckts)
-    for cell in (top, drawn):
+    for cell in (top, *drawn):
         if cell not in subckts:
             fail(f"no .subckt {cell}")
 
-    drawn_caps, drawn_devices = contents(drawn, subckts, True)
-    if drawn_devices == 0 or drawn_caps >= drawn_um2:
-        fail(f"{drawn} leaves no area for its devices")
-    per_device = (drawn_um2 - drawn_caps) / drawn_devices
-    drawn_own_caps, _ = contents(drawn, subckts, False)
+    drawn_caps = 0.0
+    drawn_devices = 0
+    for cell, cell_um2 in drawn.items():
+        caps, devices = contents(cell, subckts, True)
+        if devices == 0 or caps >= cell_um2:
+            fail(f"{cell} leaves no area for its devices")
+        drawn_caps += caps
+        drawn_devices += devices
+    per_device = (sum(drawn.values()) - drawn_caps) / drawn_devices
 
     def area(cell):
-        if cell == drawn:
-            return drawn_um2
-        if cell.startswith("integ_"):
-            own_caps, _ = contents(cell, subckts, False)
-            return drawn_um2 - drawn_own_caps + own_caps
+        if cell in drawn:
+            return drawn[cell]
         caps, devices = contents(cell, subckts, False)
         total = caps + devices * per_device
         for model, parameters in subckts[cell]:
@@ -151,8 +157,10 @@ def main():
         return total
 
     total = area(top)
-    print(f"{drawn}_um2 = {drawn_um2:.1f}")
-    print(f"estimated_um2 = {total - drawn_um2:.1f}")
+    for cell, cell_um2 in sorted(drawn.items()):
+        print(f"{cell}_um2 = {cell_um2:.1f}")
+    print(f"drawn_um2 = {sum(drawn.values()):.1f}")
+    print(f"estimated_um2 = {total - sum(drawn.values()):.1f}")
     print(f"total_um2 = {total:.1f}")
 
 

@@ -7,8 +7,9 @@ import klayout.db as db
 
 # Builds a small design in a temporary folder and runs the area estimate on
 # it: a drawn integ_a2 of 100 x 50 um holding one 20 um capacitor and a cell
-# of three MOS, another integrator with a 40 um capacitor, a bias block of two
-# MOS and a 10 um capacitor, and one kit inverter.
+# of three devices, a drawn integ_b of 80 x 60 um with the same cell and a
+# 40 um capacitor, a bias block of two MOS and a 10 um capacitor, and one kit
+# inverter.
 MEASURE = pathlib.Path(__file__).resolve().parents[2] / "benches" / "measure" / "area.py"
 
 NETLIST = """* leaf cells as signoff gives them
@@ -16,6 +17,9 @@ NETLIST = """* leaf cells as signoff gives them
 X1 a b cap_cmim w=20u l=20u
 X2 a b a b sg13_lv_nmos w=1u l=1u
 .ends integ_a2
+.subckt integ_b a b
+X1 a b cap_cmim w=40u l=40u
+.ends integ_b
 .subckt cell a b
 xm1 a b a b sg13_lv_nmos w=1u l=1u
 xm2 a b a b sg13_lv_pmos w=1u l=1u
@@ -54,13 +58,20 @@ def main():
     name = sys.argv[1]
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
-        gds = folder / "integ_a2.gds"
-        layout = db.Layout()
-        layout.dbu = 0.001
-        top = layout.create_cell("integ_a2")
-        top.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 100, 50))
-        if name != "missing_gds":
-            layout.write(str(gds))
+        gds_files = []
+        for cell, (width, height) in {"integ_a2": (100, 50), "integ_b": (80, 60)}.items():
+            gds = folder / f"{cell}.gds"
+            layout = db.Layout()
+            layout.dbu = 0.001
+            top = layout.create_cell(cell)
+            top.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
+            if name != "missing_gds" or cell != "integ_b":
+                layout.write(str(gds))
+            gds_files.append(str(gds))
+        if name == "reversed":
+            gds_files.reverse()
+        if name == "same_twice":
+            gds_files = [gds_files[0], gds_files[0]]
         netlist = NETLIST
         if name == "no_bias":
             netlist = netlist[:netlist.index(".subckt bias")]
@@ -68,7 +79,8 @@ def main():
         for file, text in FILES.items():
             (folder / file).write_text(text)
         files = [str(folder / file) for file in FILES]
-        result = subprocess.run([sys.executable, str(MEASURE), str(gds),
+        options = [word for gds in gds_files for word in ("--gds", gds)]
+        result = subprocess.run([sys.executable, str(MEASURE), *options,
                                  str(folder / "leaves.sp"), "top", *files])
     sys.exit(result.returncode)
 

@@ -117,12 +117,27 @@ args = ["other_netlist"]
 fails = true
 figures = ["lu_max_um"]
 
-# Area estimate on the design that area_case.py writes: the drawn cell is
-# counted from its schematic, not from the netlist's extracted copy.
+# Area estimate on the design that area_case.py writes: each drawn cell is
+# counted from its schematic, not from the netlist's extracted copy. The bias
+# block's two MOS take (9800 - 585.64 - 1953.64) / 6 um2 each beside its
+# 201.64 um2 capacitor, and the inverter its 5.44 um2 of LEF.
 [[case]]
 script = "area_case.py"
 args = ["known"]
-expect = { integ_a2_um2 = [5000.0, 0.1], estimated_um2 = [9518.0, 0.1], total_um2 = [14518.0, 0.1] }
+expect = { integ_a2_um2 = [5000.0, 0.1], integ_b_um2 = [4800.0, 0.1], drawn_um2 = [9800.0, 0.1], estimated_um2 = [2627.3, 0.1], total_um2 = [12427.3, 0.1] }
+
+# the same design with the GDS files named in the other order
+[[case]]
+script = "area_case.py"
+args = ["reversed"]
+expect = { integ_a2_um2 = [5000.0, 0.1], integ_b_um2 = [4800.0, 0.1], estimated_um2 = [2627.3, 0.1], total_um2 = [12427.3, 0.1] }
+
+# one GDS named twice
+[[case]]
+script = "area_case.py"
+args = ["same_twice"]
+fails = true
+figures = ["total_um2"]
 
 [[case]]
 script = "area_case.py"

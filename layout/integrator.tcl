@@ -5,25 +5,48 @@
 set gm(upper)   {4 1}       ;# xinpu, xinnu: 8u, two fingers a side
 set gm(lower)   {1.5 1.5}   ;# xinpl, xinnl
 set gm(tail)    {8 2}       ;# xtp, xtn: 16u ng=2, two fingers a side
-set gm(m1)      {8 2}       ;# xm1p, xm1n: 16u ng=2, two fingers a side
+set gm(m1)      {8 2.5}     ;# xm1p, xm1n: 16u ng=2, two fingers a side
 set gm(m2)      {11 0.18}   ;# xm2p, xm2n
 set gm(cut)     {0.3 1}     ;# xcut
-set gm(rdeg)    {0.5 50.8}  ;# xrdeg, rppd
+set gm(rdeg)    {0.5 25}    ;# xrdeg, rppd
 set gm(c2)      20          ;# xc2, cap_cmim side
 # cmfb (cells/cmfb.sp)
 set cm(pair)    {3 2}       ;# xap, xar, xbp, xbr
 set cm(tail)    {8 2}       ;# xta, xtb
-set cm(diode)   {8 2}       ;# xd, xdd
+set cm(diode)   {8 2.5}     ;# xd, xdd
 set cm(cf)      13.9        ;# xcfp, xcfn, cap_cmim side
 # qfg_switch (cells/qfg_switch.sp)
 set sw(main)    {0.3 0.13}  ;# xsn, xsp
 set sw(dummy)   {0.15 0.13} ;# xdn, xdp
-# integ_a2 (cells/integ_a2.sp)
-set ig(cunit)   27.72       ;# xcp1, xcp2, xcn1, xcn2, cap_cmim side
+# INTEGRATING CAPACITOR ARRAYS
+# One row of the array a string, top row first: p a unit on outp, n on outn, d a
+# dummy with both plates on vss. Each array is common-centroid with outp and outn
+# interleaved. integ_a1's 15 + 15 units take two dummies at the centre, which leave
+# the two centroids 1/15 of a pitch apart, the least that 15 units allow.
+set cell $env(INTEGRATOR)
+switch $cell {
+    integ_a1 {
+        set ig(cunit) 21.98
+        set ig(rows) {pnnp nppn pnnp ndpn pndp nppn pnnp nppn}
+    }
+    integ_a2 {
+        set ig(cunit) 21.98
+        set ig(rows) {pnnp nppn}
+    }
+    integ_b1 {
+        set ig(cunit) 21.77
+        set ig(rows) {pnnp nppn pnnp}
+    }
+    integ_b2 {
+        set ig(cunit) 21.77
+        set ig(rows) {pnnp nppn pnnp nppn pnnp}
+    }
+    default { error "no integrator $cell" }
+}
 
 random seed 20514
 drc off
-load integ_a2
+load $cell
 
 # GRID AND SHAPES
 # Coordinates are in um, on the 5 nm grid.
@@ -71,7 +94,7 @@ proc topvia {x y} {
 # term(NAME,T) holds the root position of terminal T (D, S, G, or C1, C2,
 # R1, R2, B); bbox(NAME) the instance's box.
 proc probe {name} {
-    global term
+    global term cell
     set def [instance list celldef $name]
     load $def
     select top cell
@@ -86,7 +109,7 @@ proc probe {name} {
         if {$next <= $p} break
         set p $next
     }
-    load integ_a2
+    load $cell
     return [list [list $cx1 $cy1 $cx2 $cy2] $labels]
 }
 
@@ -342,7 +365,16 @@ set well(y2) [expr {$tie(D) + 0.7}]
 set y [band CAP_lo [expr {$well(y2) + 0.5}] 1 {qfga qfgb cmi cmo}]
 set caprow(1) [expr {$y + 2.0}]
 set y [band CAP_mid [expr {$caprow(1) + [tcl::mathfunc::max $gm(c2) $cm(cf)] + 1.2 + 2.5}] 1 {outp vss outn}]
-set caprow(2) [expr {$y + 2.5}]
+# the integrating rows, bottom row first, each above a band of its own
+set caprows [llength $ig(rows)]
+set capband(0) CAP_mid
+for {set r 0} {$r < $caprows} {incr r} {
+    if {$r > 0} {
+        set capband($r) CAP_$r
+        set y [band CAP_$r [expr {$caprow([expr {$r + 1}]) + $ig(cunit) + 1.2 + 2.5}] 1 {outp vss outn}]
+    }
+    set caprow([expr {$r + 2}]) [expr {$y + 2.5}]
+}
 
 # x: resistors, spine zone, then the blocks
 set spinezone 7.0
@@ -675,8 +707,18 @@ cap gb_c2 $gm(c2) [expr {$xb + 1.0}] $caprow(1)
 cap cm_cfp $cm(cf) [expr {$xc}] $caprow(1)
 cap cm_cfn $cm(cf) [expr {$xc + $cm(cf) + 1.2 + 3.0}] $caprow(1)
 set unit [expr {$ig(cunit) + 1.2 + 3.0}]
-foreach {name i} {cp1 0 cn1 1 cn2 2 cp2 3} {
-    cap $name $ig(cunit) [expr {$i * $unit}] $caprow(2)
+set units {}
+set count(p) 0
+set count(n) 0
+set count(d) 0
+for {set r 0} {$r < $caprows} {incr r} {
+    set pattern [lindex $ig(rows) end-$r]
+    for {set i 0} {$i < [string length $pattern]} {incr i} {
+        set kind [string index $pattern $i]
+        set name c$kind[incr count($kind)]
+        cap $name $ig(cunit) [expr {$i * $unit}] $caprow([expr {$r + 2}])
+        lappend units $name [dict get {p outp n outn d vss} $kind] $capband($r)
+    }
 }
 
 # each QFG spine runs straight up from its track to its capacitor's tab
@@ -688,9 +730,9 @@ captab cm_cfp bottom -3 down cmo CAP_lo
 captab cm_cfn bottom -3 down cmo CAP_lo
 captab cm_cfp top 3 up outp CAP_mid
 captab cm_cfn top 3 up outn CAP_mid
-foreach {name net} {cp1 outp cn1 outn cn2 outn cp2 outp} {
-    captab $name top 2 down $net CAP_mid
-    captab $name bottom 9 down vss CAP_mid
+foreach {name net bandname} $units {
+    captab $name top 2 down $net $bandname
+    captab $name bottom 9 down vss $bandname
 }
 
 tracks
@@ -709,5 +751,5 @@ foreach net {qfga qfgb} {
 
 select top cell
 file mkdir build/gds
-gds write build/gds/integ_a2.gds
+gds write build/gds/$cell.gds
 quit -noprompt

@@ -56,7 +56,7 @@ The four-fold vqb sink leaked 0.8 uA at fast_hot through the power-down pull-up 
 
 ## Drawn integ_a2
 
-integ_a2 is drawn by `layout/integ_a2.tcl`, which `make layout` runs in Magic to write `build/gds/integ_a2.gds` from the kit's generated devices. It draws the netlists of cells/integ_a2.sp, gm_cell.sp, cmfb.sp and qfg_switch.sp with the sizes listed at the top of the script, one proc per block. `doc/integ_a2_layout.png` is generated from it by `make layout-picture`.
+integ_a2 was drawn first, by a Magic script that `make layout` runs to write `build/gds/integ_a2.gds` from the kit's generated devices. It draws the netlists of cells/integ_a2.sp, gm_cell.sp, cmfb.sp and qfg_switch.sp with the sizes listed at the top of the script, one proc per block. The script has since become `layout/integrator.tcl`, which draws all four integrators ("Every integrator drawn from one script" below). This section describes the first drawing.
 
 - Four device rows, bottom to top: tails, input pairs with the CMFB pairs, the QFG devices M2 with the cut-off devices, CMFB diodes and switches, then the loads M1. Every MOS is drawn as single fingers. Tails, upper input devices and loads are ABBA between dummies, the lower input devices and M2 side by side between dummies.
 - Each row has a band of Metal3 tracks above and below, one track a net. Terminals drop to their track on Metal2, and Metal4 spines join a net's tracks across bands.
@@ -600,15 +600,53 @@ The first whole run after the supply level was merged failed seq_bench at tt wit
 
 The release now comes at the supply level whatever the ramp's length, so the figures hardly move from the 100 us ramp of the CI rows. Before the supply level, on the same cells as the bias replicas of "Tail and load headroom", the 1 ms ramp gave 30.3 mV at tt, 26.3 mV at slow_cold and 74.3 mV at fast_hot with the release at 0.60 to 0.66 V (the rerun whose 1 ms runs ended after its session, repeated once).
 
-## Output noise against the 200 uV stretch: longer M1
+## Output noise against the 200 uV stretch
 
-The output noise is 248 uV at tt against the 200 uV stretch (CI's run of f75508d, extracted), and the gm_cell bench gives a noise factor of 8.8 with 96.7 nV/sqrt(Hz) at the input of one cell (tt, schematic). The M1 loads dominate, because their noise current reaches the output undivided while the degenerated pair's Gm (15.6 uS) is well under M1's own gm. Scaling the capacitors and Gm together would need about 1.54 times the filter's current for 200 uV, which the 270 uW row does not allow. The levers are a lower gm for M1 at the same current, or less degeneration with larger capacitors. Trials in a scratch copy, none kept:
+The output noise was 248 uV at tt against the 200 uV stretch (CI's run of f75508d, extracted), with a noise factor of 8.8 and 96.7 nV/sqrt(Hz) at the input of one cell (gm_cell bench, tt, schematic). A .noise run of the whole filter at tt with every device's contribution printed (a scratch copy of the noise bench, schematic) put the loads M1 at 74% of the output noise power (60% their channel noise, 14% their gate noise), the degeneration resistors at 9%, the lower input devices at 11% and the tails at 10%. Flicker noise was under 6% of the total, since most of the integrated noise lies near the cutoff. M1's noise current reaches the output undivided, so its share falls with its own gm and with a larger Gm. Scaling the capacitors and the currents together would need about 1.54 times the filter's current for 200 uV, which the 270 uW row does not allow.
 
-- M1 from 16u/2u to 16u/4u in the gm_cell and in the vqb replica (48u/4u): noise factor 5.25 and 74.7 nV/sqrt(Hz) (gm_cell bench, tt, schematic), and 219.6 uV at the filter's output (noise bench, tt, schematic). Integrator gain 36.8 / 40.4 / 34.1 dB and every margin row met at tt, slow_cold and fast_hot except pair_saturation, which stays at -26.8 mV. At slow MOS, fast passives, 85 C and 1.14 V M2 falls to -65.1 mV while M1 has 103.7 mV, so the vqb shift would have to be re-centred (the two together have 38.6 mV there, against 34 mV with the present loads).
-- The degeneration resistor halved in length (Gm 19.7 uS): noise factor 7.45 and 79.1 nV/sqrt(Hz) (gm_cell bench, tt, schematic). The filter would need its capacitors 26% larger for the same cutoff, which was not tried.
-- M1 at 16u/6u: the noise bench gave 73.5 uV at tt, a figure far under the kT/C floor of these capacitors, so the operating point of that copy must have failed. It was not examined further.
+We made three recorded attempts, each judged at tt on the noise bench and over every margin row (gm_cell bench) at tt, slow_cold and fast_hot and at the five crossings of crossings/crossings.toml, all on the schematic. The third is kept.
 
-The first trial is the way to the stretch. It needs the vqb shift re-centred for the crossing, the drawn integ_a2 changed (M1 is inside it) and every row rerun, and a second step (a longer M1 still, or less degeneration with larger capacitors) to reach 200 uV. noise_200uv stays listed.
+### Attempt 1: M1 at 16u/4u
+
+M1 from 16u/2u to 16u/4u in the gm_cell and in the vqb replica (48u/4u): noise factor 5.25 and 74.7 nV/sqrt(Hz), and 219.6 uV at the filter's output (noise bench, tt). Integrator gain 36.8 / 40.4 / 34.1 dB and every margin row met at tt, slow_cold and fast_hot except pair_saturation, which stays at -26.8 mV. At slow MOS, fast passives, 85 C and 1.14 V M2 falls to -65.1 mV at trim 100 while M1 has 103.7 mV. At trim 111 the two together have -9.6 mV there (M1 35.8, M2 -45.4 mV, with the CMFB diodes at 8u/4u as well), so no shift of vqb can save both. Not kept.
+
+### Attempt 2: M1 at 16u/3u with the shift re-centred
+
+M1, the CMFB diodes (xd, xdd) and the replica's M1 (xm1r) at L = 3 um, and the replica's resistor xrq shortened from 62 to 52 um, which shares the 11 mV that M1 and M2 have together at the crossing. Each half micron of M1's length costs about 22 mV of that sum.
+
+| corner | tail | M1 | M2 | integrator gain | noise |
+|---|---|---|---|---|---|
+| tt | 16.4 mV | 35.2 mV | 140.0 mV | 35.7 dB | 231.9 uV |
+| slow_cold | 15.2 mV | 28.9 mV | 129.8 mV | 38.5 dB | |
+| fast_hot | 17.0 mV | 38.6 mV | 224.7 mV | 33.5 dB | |
+| slow MOS, fast passives, 85 C, 1.14 V | 13.2 mV | 9.7 mV | 1.7 mV | 33.3 dB | |
+| slow MOS, fast passives, -40 C, 1.14 V | 8.4 mV | 9.1 mV | 161.5 mV | 37.8 dB | |
+
+Noise factor 7.31 and 88.1 nV/sqrt(Hz). The headroom at the crossing leaves no room for a longer M1, and 231.9 uV is 16% over the stretch. Not kept.
+
+### Attempt 3: less degeneration with larger capacitors (kept)
+
+The degeneration resistor went from 50.8 to 25 um, which raises Gm from 15.6 to 19.8 uS at the same current, so every load's noise current is referred to the input through a larger Gm. Each integrator's node capacitance grew by the same 1.27 for the same cutoff, and the capacitors became arrays of equal units (below). M1 went to 16u/2.5u (CMFB diodes and xm1r alike), and xrq to 56 um, which balances M1 and M2 at the crossing. Power does not change.
+
+| corner | tail | M1 | M2 | integrator gain |
+|---|---|---|---|---|
+| tt | 24.3 mV | 40.4 mV | 144.7 mV | 36.0 dB |
+| slow_cold | 23.7 mV | 34.9 mV | 132.3 mV | 39.0 dB |
+| fast_hot | 24.2 mV | 42.5 mV | 231.7 mV | 33.6 dB |
+| slow MOS, fast passives, 85 C, 1.14 V | 20.3 mV | 13.3 mV | 9.1 mV | |
+| fast MOS, 85 C, 1.14 V | 23.3 mV | 35.8 mV | 61.0 mV | |
+| slow MOS, fast passives, -40 C, 1.14 V | 16.7 mV | 13.4 mV | 165.7 mV | |
+| fast MOS, slow passives, 85 C | 32.2 mV | 70.2 mV | 191.5 mV | |
+| fast MOS, slow passives, -40 C | 28.5 mV | 61.4 mV | 352.7 mV | |
+
+Every margin is the worst over trim 000, 100 and 111 and the input common mode vcm +/- 30 mV. pair_saturation stays at -25.4 mV at fast_hot (trim 000, input 30 mV high), near its -26.8 mV before. The noise is 190.9 uV at tt on the schematic and 188.2 uV with the four integrators extracted (noise bench). The costs:
+
+- HD3 rises with the smaller degeneration, from -51.1 to -44.9 dBc at tt (hd3 bench, extracted) and to -41.4 dBc at slow_cold (schematic), against the -35 dBc row.
+- The 2/gm part of 1/Gm grows, so the cutoff spreads more with process and temperature: 0.759 to 1.306 MHz over the corners and their temperatures, against 0.758 to 1.290 MHz before (ac bench, schematic).
+- The CMFB loops lose up to 3.5 degrees: 55.1 degrees worst at fast_hot (cmfb bench, schematic).
+- The MIM area grows by the same 1.27.
+
+noise_200uv leaves the pending list.
 
 ## Supply power with the routed sequencer
 
