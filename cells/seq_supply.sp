@@ -20,6 +20,12 @@ xgn gateb en vss vss sg13_lv_nmos w=0.3u l=8u
 * carries the charge of each clock edge, which the switch is too slow to supply
 xdec vddseq vss cap_cmim w=37u l=37u
 
+* POWER-DOWN DISCHARGE
+* Holds the switched supply at vss while the switch is open, so the sequencer powers
+* up from a known state. Left to itself the node sat where fA of leakage put it, and
+* the benches' power-down operating point did not converge with slow MOS at -40 C.
+xpd vddseq gateb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * READY GATE
 * On the always-on supply. bias_ok stays low for some 0.1 us after en rises, which
 * covers the sequencer's own supply coming up from an unknown state.
