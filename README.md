@@ -82,20 +82,20 @@ After each release the sequencer ties every QFG node to its bias for 16 clocks i
 Two commands do all of the set-up on a fresh machine of this image and run the work:
 
     tools/setup.sh && make sim      # the whole filter at tt: frequency response and two-tone rejection
-    tools/setup.sh && make check    # builds the sequencer (and routes it), the integ_a2 layout, runs the measurement tests and signoff, prints pending
+    tools/setup.sh && make check    # builds the sequencer (and routes it) and the four integrators' layouts, runs the measurement tests and signoff, prints pending
 
 `tools/setup.sh` installs the Debian packages that the build uses (make, patch, rsync, and the distribution's matplotlib for the datasheet's curves) and checks for the tools that the image provides: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, signoff, and for the sequencer's flow OpenROAD, Yosys with its built-in read_slang, KLayout and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow). CI runs `.ci/run`, which calls the second command.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges every row of `signoff/essgmf.toml` (the specification's locked limits and the project's own rows) at tt, slow_cold and fast_hot. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
+The project needs the machine's `signoff` command, which judges every row of `signoff/essgmf.toml` (the specification's locked limits and the project's own rows) at tt, slow_cold and fast_hot, and each drawn integrator in its own configuration (signoff/integ_a1.toml to integ_b2.toml: DRC, LVS, extraction and its unity-gain row). Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block |
-| layout/ | the Magic script that draws integ_a2 (`make layout`, GDS in build/gds), the EXTBlock fix for its GDS and the script of the picture in doc/ |
+| layout/ | the Magic script that draws each of the four integrators (`make layout`, GDS in build/gds), the EXTBlock fix for their GDS and the script of the picture in doc/ |
 | rtl/ | essgmf_seq (SystemVerilog) and its d_cosim wrapper |
 | model/ | the real-number model of essgmf (SystemVerilog) and its testbench for the model bench |
 | tb/ | the sequencer's self-checking testbench around the model (seq_tb) and its reset test (seq_reset) |

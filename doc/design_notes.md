@@ -777,3 +777,28 @@ The RTL did not change. seq_tb feeds both sequencers and their monitors bias_ok 
 ### Failures met
 
 - The first clock_stop run stopped with "indexing a scalar (wake_starts)". The wake measure indexes wake_starts and its own results, and ngspice makes a vector of length 1 a scalar, so the measure needs at least two starts. The bench now passes two, 2 us after the stop and the moment the gates are tied, and prints both.
+
+## Every integrator drawn from one script
+
+`layout/integrator.tcl` draws each of the four integrators, named by the INTEGRATOR variable, and `make layout` writes build/gds/integ_a1.gds to integ_b2.gds. The transconductors, the CMFB, the QFG switches, the C_2 and feed-forward capacitors and all routing below the integrating capacitors are the same in every integrator, as first drawn for integ_a2. Only the capacitor array differs. `doc/integrators_layout.png` shows the four side by side (`make layout-picture`).
+
+### Capacitor arrays
+
+Each integrating capacitor is split into equal units under the 30 um side of the kit's Magic generator. A biquad's two integrators share one unit, so the ratio of their arrays is a count ratio, and only the fixed parts of each node (the CMFB's feed-forward capacitors, the gm cells' gates and drains and the wiring) are not.
+
+| integrator | units a side | unit side | array, rows of four |
+|---|---|---|---|
+| integ_a1 | 15, and 2 dummies | 21.98 um | 8 rows |
+| integ_a2 | 4 | 21.98 um | 2 rows |
+| integ_b1 | 6 | 21.77 um | 3 rows |
+| integ_b2 | 10 | 21.77 um | 5 rows |
+
+The rows alternate between pnnp and nppn (p on outp, n on outn), so every row is symmetric about its centre and the two outputs' centroids coincide. integ_a1 has 15 units a side in 32 places, and its two dummies (both plates on vss) sit at the centre, one in place of a p and one in place of an n, which leaves the centroids 1/15 of a pitch apart, the least that 15 units allow. Below each row a band carries outp, vss and outn, mirrored about vss as in the rest of the cell, and every unit tabs down to it. The outp and outn spines run up through every band, each with vss on both sides. The tuning bank of the planned calibration can take units of the same pitch in the same rows.
+
+The first cut used 22.44 and 22.23 um units, sized on the schematic with 0.1 pF of wiring a node. With the four integrators extracted the ac bench gave a -3 dB frequency of 0.940 MHz at tt and 27 C, 4.1% under the schematic's 0.980 MHz. The drawn arrays put 0.11 pF (integ_a2) to 0.31 pF (integ_a1) of wiring on each output, and 8.6 to 17.8 fF between outp and outn, most of it from the rows' bands and the spines that join them. The units were shrunk to 21.98 and 21.77 um, which gives 0.976 MHz at tt extracted, where the schematic now reads 1.019 MHz.
+
+### Power-down operating point at slow MOS and -40 C
+
+With the four integrators extracted the wake bench found no starting operating point at slow_cold and at slow MOS, fast passives and -40 C: gmin stepping, source stepping and the transient operating point all failed, so the run gave no figure. The wake bench starts with en low. In that state the sequencer's switched supply (vddseq) had no path to either rail but the open header switch, since the co-simulated sequencer has no supply pin, and at -40 C with slow MOS that switch leaks about 1e-16 A. An operating-point deck of the netlist at slow MOS, fast passives and -40 C (run with the tighter abstol below) converged once vddseq was given a starting value or a 1 GOhm load, and seq_supply then gained an nMOS that holds vddseq at vss while the switch is open. With it the operating point converges at both points, and the wake rows are met there (0.232 and 0.152 mV of common-mode error from ready, release at 1.57 and 1.44 us, crossings configuration, extracted). In silicon the sequencer now also powers up from a discharged supply.
+
+A tighter abstol (1e-15) also made that operating point converge, but it stopped the cmfb bench's operating point (filter enabled) at slow MOS, fast passives and 85 C, which converges at once with the default. It was not kept.
