@@ -10,7 +10,7 @@ include layout/layout.mk
 all: rtl gates routed
 
 # whole filter at tt: frequency response and the two-tone function bench
-sim: rtl layout
+sim: rtl layout extract
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
@@ -18,7 +18,7 @@ sim: rtl layout
 # included by them); the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl layout gates routed test
+check: rtl layout extract gates routed test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -28,16 +28,16 @@ check: rtl layout gates routed test
 RECORDS := records/essgmf_records.toml
 
 # 2 ms QFG hold of one integrator, refresh on and off
-hold: rtl layout
+hold: rtl layout extract
 	$(SIGNOFF) sim $(RECORDS) hold --corner fast_hot --at refresh=0,1 --out build/hold-fast_hot
 	$(SIGNOFF) sim $(RECORDS) hold --corner slow_cold --at refresh=0,1 --out build/hold-slow_cold
 
 # whole filter over three refresh periods at fast_hot
-refresh-periods: rtl layout
+refresh-periods: rtl layout extract
 	$(SIGNOFF) sim $(RECORDS) refresh_periods --corner fast_hot --out build/refresh-periods
 
 # linear power-on ramps of 300 us and 1 ms, each run ending 20 us after its ramp
-ramps: rtl layout
+ramps: rtl layout extract
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) startup_ramps --corner $$corner --at shape=0 --at t_ramp=300u,1m \
 	    --at t_tail=20u --out build/ramps-$$corner || status=1; \
@@ -45,7 +45,7 @@ ramps: rtl layout
 
 # the datasheet's curves (doc/plots), drawn from the benches at their corners
 # (HD3 against amplitude comes from the model-hd3 record)
-curves: rtl layout model-hd3
+curves: rtl layout extract model-hd3
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) ac --corner $$corner --out build/curves/ac-$$corner || status=1; \
 	  $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --out build/curves/wake-$$corner || status=1; \
@@ -62,21 +62,21 @@ test:
 MODEL_CORNERS := tt slow_cold fast_hot
 
 # HD3 at 200 kHz against amplitude, up to -35 dBc
-model-hd3: rtl layout
+model-hd3: rtl layout extract
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(RECORDS) model_hd3 --corner $$corner --out build/curves/model-hd3-$$corner || status=1; \
 	done; exit $$status
 
 # model and transistor -3 dB frequency and dc gain at every trim code, each from block
 # benches at that code
-trim-sweep: rtl layout
+trim-sweep: rtl layout extract
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim -j 1 $(CONFIG) model --corner $$corner --at trim=0,1,2,3,4,5,6,7 \
 	    --out build/trim-sweep/$$corner || status=1; \
 	done; exit $$status
 
 # swing for -35 dBc HD3 (model) against the integrated output noise (noise bench deck)
-model-dr: rtl layout
+model-dr: rtl layout extract
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(RECORDS) model_dr --corner $$corner --out build/model-dr/$$corner || status=1; \
 	done; exit $$status
@@ -140,7 +140,7 @@ $(ROUTED_SPICE): $(ROUTED_SPEF) tools/gates_to_spice.py tools/spef.py signoff/es
 CROSSINGS := slow_cold:-40 fast_hot_low:85 slow_fastrc_cold:-40 slow_fastrc_hot:85 \
              fast_slowrc_cold:-40 fast_slowrc_hot:85
 
-crossings: rtl layout gates
+crossings: rtl layout extract gates
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
 	  run="$(SIGNOFF) sim crossings/crossings.toml --corner $$corner --samples 0"; \
@@ -155,7 +155,7 @@ crossings: rtl layout gates
 # MISMATCH, 100 SAMPLES
 # the benches of the mismatch rows with 100 fixed seeds; outside CI, figures
 # recorded in doc/mismatch.md
-mismatch100: rtl layout
+mismatch100: rtl layout extract
 	@status=0; for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 100 \
 	    --out build/mismatch100/offset-$$corner || status=1; \

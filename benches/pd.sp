@@ -1,13 +1,6 @@
 essgmf power-down current
 .param trim=4
 
-* NUMERICS
-* With slow MOS at -40 C most nodes of the powered-down IP are held by fA of
-* leakage, and its operating point did not converge with the four integrators
-* extracted. 10 TOhm from every node to ground gives each a path. It added 0.03 nA
-* at tt and 0.04 nA at fast_hot to the figure of the same bench without it.
-.option rshunt=1e13
-
 * SUPPLY AND CONTROLS
 * the reference fixture has its own supply, so vdd carries the IP's pin alone
 vdd vdd 0 {vdd}

@@ -730,8 +730,10 @@ captab cm_cfp bottom -3 down cmo CAP_lo
 captab cm_cfn bottom -3 down cmo CAP_lo
 captab cm_cfp top 3 up outp CAP_mid
 captab cm_cfn top 3 up outn CAP_mid
+# the top plate's tab 3 um right of centre, which keeps the first column's via
+# pad clear of the vss shield at the spine zone's edge (M4.b) for the smaller unit
 foreach {name net bandname} $units {
-    captab $name top 2 down $net $bandname
+    captab $name top 3 down $net $bandname
     captab $name bottom 9 down vss $bandname
 }
 

@@ -491,3 +491,29 @@ script = "sta_power_case.py"
 args = ["parts"]
 fails = true
 figures = ["sta_total_uw"]
+
+# Shorted dummies dropped from an extracted netlist: the two with every terminal
+# on one net go, the dummy with its own gate net, the continued card and the
+# capacitor stay.
+[[case]]
+script = "drop_shorted_case.py"
+args = ["known"]
+expect = { mos = [4, 0], dropped = [2, 0], kept_x2 = [1, 0], kept_x3_width = [1, 0], kept_c0 = [1, 0] }
+
+[[case]]
+script = "drop_shorted_case.py"
+args = ["missing"]
+fails = true
+figures = ["dropped"]
+
+[[case]]
+script = "drop_shorted_case.py"
+args = ["garbled"]
+fails = true
+figures = ["dropped"]
+
+[[case]]
+script = "drop_shorted_case.py"
+args = ["no_subckt"]
+fails = true
+figures = ["dropped"]
