@@ -802,3 +802,9 @@ The first cut used 22.44 and 22.23 um units, sized on the schematic with 0.1 pF 
 With the four integrators extracted the wake bench found no starting operating point at slow_cold and at slow MOS, fast passives and -40 C: gmin stepping, source stepping and the transient operating point all failed, so the run gave no figure. The wake bench starts with en low. In that state the sequencer's switched supply (vddseq) had no path to either rail but the open header switch, since the co-simulated sequencer has no supply pin, and at -40 C with slow MOS that switch leaks about 1e-16 A. An operating-point deck of the netlist at slow MOS, fast passives and -40 C (run with the tighter abstol below) converged once vddseq was given a starting value or a 1 GOhm load, and seq_supply then gained an nMOS that holds vddseq at vss while the switch is open. With it the operating point converges at both points, and the wake rows are met there (0.232 and 0.152 mV of common-mode error from ready, release at 1.57 and 1.44 us, crossings configuration, extracted). In silicon the sequencer now also powers up from a discharged supply.
 
 A tighter abstol (1e-15) also made that operating point converge, but it stopped the cmfb bench's operating point (filter enabled) at slow MOS, fast passives and 85 C, which converges at once with the default. It was not kept.
+
+The first whole CI run with the four integrators extracted (commit 732637c) still found no operating point for the pd and supply benches at slow_cold, which start in power-down as well. In pd the synthesized sequencer's kit cells sit on the discharged vddseq, and most of the analog nodes are again held by fA. Trial decks of the failing pd netlist converged by gmin stepping with 1 TOhm (or 100 GOhm) from every node to ground, and not with 10 TOhm. The configuration now sets rshunt to 1 TOhm for every bench. On the QFG nodes it leaks under 0.5 pA, against 8 pA of tunnelling at tt, so it moves no row. It moved the pd bench's figure by -0.04 nA at tt and +0.3 nA at fast_hot (0.0199 and 0.6726 uA, against CI's run without it). At slow_cold the pd bench now converges by gmin stepping and gives 0.0029 uA, where the earlier transient fallback had left a state drawing 0.058 uA.
+
+### CPU time of the extracted integrators
+
+That CI run took 359 CPU-minutes (user and sys), against 128 before the drawing, with other runs sharing the cores for part of it. startup_slow alone took 130 minutes. The startup_slow bench at tt with the RC rise took 656 CPU-seconds with the four integrators extracted and 442 on their schematics, with the same 30,755 time points, so the cost was in evaluating the devices (ngspice's rusage: 160 against 103 s of matrix load). Each extracted integrator holds 26 end dummies whose four terminals are one net: 104 PSP devices that carry no current and are evaluated at every time point. layout/drop_shorted.py removes every MOS whose terminals are all one net from the sign-off's extraction (`make extract`), and signoff/essgmf.toml simulates that netlist through its `extracted` key, which the sign-off matches against the schematic. The same deck then took 144 s of analysis against 191 s, and gave the same QFG and common-mode errors to the fourth digit. The integrators' own configurations still simulate the whole extraction.
