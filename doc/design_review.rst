@@ -1,7 +1,7 @@
 Design review
 =============
 
-Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), by the model, the sequencer's benches, the synthesized sequencer and the crossing fix (rows 22 to 29), and by a review of the drawn, modelled and sequenced filter that read the netlists, the layout script and the extraction and ran its own decks (rows 30 to 34), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
+Faults found by reading the plan, the specification and the first benches (rows 1 to 11), by a review of the first transistor cut that read its netlists and ran its own decks (rows 12 to 16), by the corner, crossing and layout runs since (rows 17 to 21), by the model, the sequencer's benches, the synthesized sequencer and the crossing fix (rows 22 to 29), by a review of the drawn, modelled and sequenced filter that read the netlists, the layout script and the extraction and ran its own decks (rows 30 to 34), and by the drawing of every integrator (rows 35 to 38), each with its failing case, the fix and the run that now covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Input pairs in triode at fast_hot, because the input device's VDS equals its VGS and the signal takes about 0.1 V of it.
      - Serious
      - Input devices in moderate inversion with vcm from a replica of one pair side and its tail, and the input common-mode range narrowed to vcm +/- 30 mV.
-     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row over vicm -30, 0, +30 mV and trim 000, 100, 111: -26.8 mV at fast_hot, trim 000, vicm +30 mV, out of reach after three recorded attempts and still listed); hd3_pair_worst and dc_gain_pair_worst rows at that point (-49.3 dBc and -0.33 dB); hd3 rows; dc_gain_input_cm row.
+     - gm_cell bench margins with the drains in anti-phase at full swing (pair_saturation row over vicm -30, 0, +30 mV and trim 000, 100, 111: -25.4 mV at fast_hot, trim 000, vicm +30 mV, out of reach after three recorded attempts and still listed); hd3_pair_worst and dc_gain_pair_worst rows at that point (-44.0 dBc and -0.39 dB); hd3 rows; dc_gain_input_cm row.
    * - 4
      - The noise sizing rule (tail and load gm at most 2 Gm) needed 0.3 to 0.38 V of saturation voltage, which the headroom cannot give.
      - Serious
-     - Rule dropped. Tails 16u/2u with two fingers (VDSsat 0.125 V at tt), M1 16u/2u with two fingers (0.159 V) and M2 11u/0.18u (0.128 V), with vqb set so that M1 and M2 keep their margins at every corner at full swing (gm_cell bench, schematic, tt). The cell's noise factor is 8.8 at tt, not the 4 of the plan.
-     - gm_cell bench prints the noise factor and every margin; noise row at tt.
+     - Rule dropped. Tails 16u/2u with two fingers, M1 16u/2.5u with two fingers and M2 11u/0.18u, with vqb set so that M1 and M2 keep their margins at every corner at full swing. M1's noise dominated (248 uV against the 200 uV stretch with a noise factor of 8.8), so the degeneration was halved (Gm 19.8 uS) with every node's capacitance 1.27 times larger, the third of three recorded attempts: 188.2 uV at tt, extracted.
+     - gm_cell bench prints the noise factor and every margin; noise and noise_200uv rows at tt.
    * - 5
      - A running clock in power-down draws about 0.5 uA per flip-flop, which a pd bench with the sequencer only in Icarus cannot see.
      - Serious
@@ -100,7 +100,7 @@ Faults found by reading the plan, the specification and the first benches (rows 
    * - 18
      - At slow MOS, fast passives, 85 C and 1.14 V the tail, M1 and M2 have 12 mV of margin between them, and M2 is 46 mV short.
      - Serious
-     - The loads' saturation voltages were lowered at the same M2 gate area: M1 from 8u/2u to 16u/2u and M2 from 4u/0.5u to 11u/0.18u, with the CMFB diodes and the vqb replica to match (the third of three recorded attempts). M2 now keeps 14.1 mV and M1 20.0 mV there over every trim code and input common mode. The cost is 11 uV more output noise and 0.18 uA more power-down current at fast_hot. The drawn integ_a2 was redrawn with the new devices, and M2's short gate runs on Metal1 past the channel to keep the Metal2 and via rules.
+     - The loads' saturation voltages were lowered at the same M2 gate area: M1 from 8u/2u to 16u/2u and M2 from 4u/0.5u to 11u/0.18u, with the CMFB diodes and the vqb replica to match (the third of three recorded attempts). M2 kept 14.1 mV and M1 20.0 mV there over every trim code and input common mode, and with the noise change's longer M1 and re-centred shift 9.1 and 13.3 mV. The cost is 11 uV more output noise and 0.18 uA more power-down current at fast_hot. The drawn integ_a2 was redrawn with the new devices, and M2's short gate runs on Metal1 past the channel to keep the Metal2 and via rules.
      - load_m1_saturation and load_m2_saturation rows in the crossings configuration (``make crossings``, outside CI); load_m1_saturation_low_supply row (fast MOS, hot, 1.14 V) in CI; integ_a2 sign-off (DRC, LVS).
    * - 19
      - Drawing integ_a2: the kit's Magic MIM generator draws no side over 30 um, Magic writes rppd without its EXTBlock layer, outp and outn on neighbouring tracks coupled 42.9 fF, and the extraction named the QFG nodes after Magic's coordinates, so the benches could not probe them.
@@ -161,7 +161,7 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - With the input quiet, the drawn integ_a2 put a line on the differential output at the refresh frequency: 32.9 uV at 666.7 kHz and 19.4 uV at 1.333 MHz at tt (34.6 and 26.0 uV at fast_hot), in the passband of a low-IF receiver. The extraction coupled outn to rst (0.438 fF) and to rstb (0.120 fF), and outp to neither, and the outputs' wiring was unbalanced (81.7 against 74.5 fF, and 3.28 fF from outp to xgb_sn with no mirror).
      - Serious
      - The output tracks and spines of integ_a2 are mirror images about a supply, a vss track shields rst and rstb from both outputs, and each output spine has vss on both sides. outn to rst is now 0.0015 fF, outn to rstb and outp to xgb_sn under 0.01 fF, and the outputs carry 84.5 and 83.8 fF.
-     - refresh_line row (at most 5 uV for each of the first four harmonics, whole filter with integ_a2 extracted, every corner); refresh_line_mismatch (10 seeds at tt, reported); integ_a2 sign-off.
+     - refresh_line row (at most 5 uV for each of the first four harmonics, whole filter with the four integrators extracted, every corner: 0.31 uV worst); refresh_line_mismatch (10 seeds at tt, reported); each integrator's sign-off.
    * - 31
      - The settled sequencer releases the QFG gates 1008 clocks in 1024, so a clock gated off by the system almost always stops with them released. The nodes then drift, and where tunnelling leaves them the filter has -23.8 dB of DC gain and a 0.586 MHz cutoff at tt, with ready high.
      - Serious
@@ -182,3 +182,23 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Minor
      - The power bench adds the routed sequencer's power from OpenSTA's report_power, with the extracted wire loads, the typical Liberty and the activity of an Icarus run of the routed netlist over the same two refresh periods after ready, to the whole filter's transient power with the sequencer co-simulated. OpenSTA's figure is about twice what a transistor run of the synthesized sequencer gave, and the row takes the larger.
      - power row at tt (245.6 uW); power_filter and power_sequencer rows report the two parts.
+   * - 35
+     - The drawn capacitor arrays put 0.11 to 0.31 pF of wiring on each integrator output and 8.6 to 17.8 fF between the outputs, three times the 0.1 pF that the schematic allowed. With units sized on the schematic the filter's -3 dB frequency fell 4.1% at tt (0.980 to 0.940 MHz).
+     - Minor
+     - The units are sized on the extraction (21.98 and 21.77 um), which puts the extracted filter at 0.976 MHz at tt. The schematic now reads 1.019 MHz.
+     - f3db row at every corner with the four integrators extracted; each integrator's unity-gain row in its own sign-off.
+   * - 36
+     - With the four integrators extracted the wake, pd and supply benches found no starting operating point at slow_cold (and the wake bench none at slow MOS, fast passives and -40 C), so those rows gave no figure. In power-down the sequencer's switched supply had no path to either rail but the open switch, and many other nodes are held by fA of leakage.
+     - Minor
+     - seq_supply holds the switched supply at vss while the switch is open. Every bench has 1 TOhm from each node to ground (rshunt), which moved the pd figure by -0.04 nA at tt and +0.3 nA at fast_hot.
+     - wake, pd and supply rows at slow_cold; ``make crossings`` (wake and pd at slow_cold and slow_fastrc_cold).
+   * - 37
+     - Once every integrator is drawn, the planted fault gm_cell_degeneration_wide changed only the schematic gm_cell, which no filter bench simulates, so it could no longer fail the -3 dB row.
+     - Minor
+     - The patch widens the resistor in the layout script as well, and the fault rebuilds the layouts and their extractions (``make layout extract``).
+     - faults group of signoff/essgmf.toml (f3db at fast_hot and -40 C: 1.52 MHz with the fault).
+   * - 38
+     - The extracted integrators' 104 end dummies, each with its four terminals on one net, were evaluated at every time point: a transient of the filter took 48% more CPU time on the extraction than on the schematic, with the same time points.
+     - Minor
+     - The filter's benches simulate each extraction without its shorted MOS (``make extract``, layout/drop_shorted.py, tested); the integrators' own sign-off keeps the whole extraction. The same transient then took 16% more than on the schematic.
+     - CI's CPU time, given in each closing note.

@@ -4,7 +4,7 @@ The project's corners pair slow MOS with slow passives, the low supply and cold,
 
     make crossings
 
-which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` for the benches gm_cell, cmfb, qfg (t_edge 1 ns, no skew), ac (the crossing's own temperature), wake and pd. crossings/crossings.toml holds the project's configuration and adds the crossings as corners. The gm_cell bench is all schematic. The ac, cmfb, wake and pd benches simulate the drawn integ_a2 from its extracted layout and the other blocks from their schematics.
+which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` for the benches gm_cell, cmfb, qfg (t_edge 1 ns, no skew), ac (the crossing's own temperature), wake and pd. crossings/crossings.toml holds the project's configuration and adds the crossings as corners. The gm_cell bench is all schematic. The other benches simulate the four drawn integrators from their extracted layouts and the other blocks from their schematics.
 
 | crossing | MOS | supply | temperature | rppd, MIM |
 |---|---|---|---|---|
@@ -17,33 +17,31 @@ which runs `signoff sim crossings/crossings.toml BENCH --corner CROSSING --sampl
 
 ## Results
 
-These figures were taken after the vcm and vqb replicas changed (design notes, "Tail and load headroom: replicas that follow temperature, not the trim code"). The qfg bench probes the QFG nodes by name, and the extracted integ_a2 loses those names, so in `make crossings` it gave no value at any crossing. Its row below comes from the same runs on the schematic:
-
-    signoff sim crossings/crossings.toml qfg --corner CROSSING --samples 0 --schematic --at t_edge=1n --at t_skew=0
+These figures are from the circuit with the degeneration halved and the capacitor arrays drawn (design notes, "Output noise against the 200 uV stretch" and "Every integrator drawn from one script"), through the commands of `make crossings` with the six crossings run side by side. The pd rows at slow_cold and slow_fastrc_cold come from a rerun once the benches had their 1 TOhm rshunt, since their operating point had not converged before.
 
 | figure | limit | slow_cold | fast_hot_low | slow_fastrc_cold | slow_fastrc_hot | fast_slowrc_cold | fast_slowrc_hot |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 0.7 to 1.4 | 0.924 | 1.041 | 1.224 | 0.994 | 0.966 | 0.797 |
-| dc_gain (dB) | -1 to 1 | -0.20 | -0.41 | -0.20 | -0.48 | -0.22 | -0.37 |
-| integrator gain (dB) | at least 30 | 38.5 | 33.2 | 38.1 | 33.5 | 37.6 | 33.6 |
-| pair upper device margin (mV) | at least 0 | 188.6 | 3.8 | 187.9 | 86.1 | 106.3 | 5.1 |
-| tail margin (mV) | at least 0 | 52.8 | 58.1 | 46.0 | 55.3 | 57.7 | 66.8 |
-| M1 margin (mV) | at least 0 | 46.9 | 47.1 | 23.7 | 24.2 | 74.4 | 83.5 |
-| M2 margin (mV) | at least 0 | 135.9 | 68.8 | 170.9 | 17.7 | 355.7 | 197.4 |
-| CMFB phase margin, worst loop (deg) | at least 45 | 59.2 | 58.8 | 58.3 | 60.5 | 56.8 | 59.8 |
-| QFG node error (mV), schematic | at most 10 | 0.70 | 0.59 | 0.53 | 0.76 | 0.52 | 0.53 |
-| qfg_rst release / ready (us) | at most 5 | 1.44 / 1.69 | 1.38 / 1.63 | 1.44 / 1.69 | 1.44 / 1.69 | 1.38 / 1.63 | 1.38 / 1.63 |
-| wake common-mode error (mV) | at most 10 | 0.28 | 0.17 | 0.20 | 0.17 | 0.36 | 0.23 |
-| power-down current (uA) | at most 1 | 0.00016 | 0.396 | 0.00016 | 0.041 | 0.0043 | 0.416 |
+| f3db (MHz) | 0.7 to 1.4 | 0.954 | 1.011 | 1.219 | 0.961 | 1.011 | 0.800 |
+| dc_gain (dB) | -1 to 1 | -0.27 | -0.46 | -0.28 | -0.45 | -0.30 | -0.45 |
+| integrator gain (dB) | at least 30 | 39.0 | 33.3 | 38.5 | 33.8 | 38.0 | 33.7 |
+| pair upper device margin (mV) | at least 0 | 190.1 | 5.3 | 189.3 | 87.6 | 107.9 | 6.7 |
+| tail margin (mV) | at least 0 | 61.4 | 65.3 | 54.3 | 62.4 | 66.4 | 74.4 |
+| M1 margin (mV) | at least 0 | 37.7 | 40.7 | 17.0 | 18.5 | 63.9 | 74.0 |
+| M2 margin (mV) | at least 0 | 136.6 | 64.5 | 169.1 | 12.5 | 357.4 | 196.1 |
+| CMFB phase margin, worst loop (deg) | at least 45 | 59.0 | 55.5 | 57.8 | 58.0 | 54.5 | 57.3 |
+| QFG node error (mV) | at most 10 | 3.85 | 0.37 | 1.70 | 1.87 | 0.34 | 1.13 |
+| qfg_rst release / ready (us) | at most 5 | 1.57 / 1.82 | 1.38 / 1.63 | 1.44 / 1.69 | 1.44 / 1.69 | 1.38 / 1.63 | 1.38 / 1.63 |
+| wake common-mode error from ready (mV) | at most 10 | 0.23 | 0.18 | 0.15 | 0.15 | 0.33 | 0.24 |
+| power-down current (uA) | at most 1 | 0.0029 | 0.635 | 0.0029 | 0.054 | 0.0090 | 0.672 |
 
-The project's gm_cell bench covers the trim codes and the input common-mode range at tt, slow_cold and fast_hot, and fast_hot_low is its fast_hot corner at 1.14 V (load_m1_saturation_low_supply, 43.3 mV at trim 111).
+The project's gm_cell bench covers the trim codes and the input common-mode range at tt, slow_cold and fast_hot, and fast_hot_low is its fast_hot corner at 1.14 V (load_m1_saturation_low_supply). Over the sweep of trim and input common mode at slow_fastrc_hot, M1 keeps 13.3 mV and M2 9.1 mV (gm_cell bench run alone in the crossings configuration, schematic).
 
-The integrator gain and the four margins were run again after the loads changed (design notes, "Load headroom at slow MOS, fast passives, 85 C and 1.14 V"), through `signoff sim crossings/crossings.toml gm_cell --corner CROSSING --schematic` at trim 100 with the input at vcm. The other rows are from before that change, which gave M1 3.2 mV and M2 -46.1 mV at slow_fastrc_hot.
-
-The earlier run, on the cells before the replicas changed, gave M1 -3.5 mV and M2 32.6 mV at slow_fastrc_hot, the pair upper device -3.5 mV at fast_hot_low, and no wake figure at slow_fastrc_cold.
+The QFG node error now probes the extracted nodes. It is largest at slow_cold, 3.85 mV, against 0.70 mV on the schematic before the change, and within the 10 mV row.
 
 ## Misses
 
-- **M2 at slow_fastrc_hot.** It is met since the loads changed. M1 is now 16 um wide and M2 11u/0.18u at the same gate area, the CMFB diodes and the vqb replica follow them, and xrq is shorter. At trim 100 M2 keeps 17.7 mV and M1 24.2 mV, and over the trim codes and the input common mode 14.1 and 20.0 mV (gm_cell bench, schematic), against -46.1 and 3.2 mV before. The loads needed 412 mV of saturation voltage where the supply leaves them 369 mV, and the shift could only divide the 43 mV shortfall between M1 and M2. The case has no CI row, because no project corner pairs slow MOS with fast passives. The load_m1_saturation and load_m2_saturation rows judge it at trim 100 whenever `make crossings` runs, and over their whole sweep of trim and input common mode when the gm_cell bench runs alone in the crossings configuration (`signoff sim crossings/crossings.toml gm_cell --corner slow_fastrc_hot --schematic`).
-- **Pair upper device at fast_hot_low.** It is met at trim 100 (3.8 mV). The pair_saturation row, which is pending, is the same device at trim 000 with the input 30 mV high.
-- **wake bench at slow_fastrc_cold.** It now runs. Its starting operating point had failed because the co-simulated sequencer's outputs are 0 there, before the model has run, which left the QFG switches open with the bias powered down (design notes, "Wake bench without an operating point: the co-simulated sequencer at the start").
+None of the rows above misses. Earlier runs of this record found:
+
+- **M2 at slow_fastrc_hot**, -46.1 mV before the loads were widened (design notes, "Load headroom at slow MOS, fast passives, 85 C and 1.14 V"). The noise change kept it met by re-centring the vqb shift (xrq 56 um). The case has no CI row, because no project corner pairs slow MOS with fast passives. The load_m1_saturation and load_m2_saturation rows judge it at trim 100 whenever `make crossings` runs.
+- **Pair upper device at fast_hot_low.** It is met at trim 100 (5.3 mV). The pair_saturation row, which is pending, is the same device at trim 000 with the input 30 mV high.
+- **wake and pd benches at slow_cold and slow_fastrc_cold** gave no figure with the four integrators first extracted, because their powered-down operating point did not converge (design notes, "Power-down operating point at slow MOS and -40 C"). Both run since the sequencer's switched supply is held at vss in power-down and every bench has 1 TOhm from each node to ground.

@@ -639,7 +639,7 @@ The degeneration resistor went from 50.8 to 25 um, which raises Gm from 15.6 to 
 | fast MOS, slow passives, 85 C | 32.2 mV | 70.2 mV | 191.5 mV | |
 | fast MOS, slow passives, -40 C | 28.5 mV | 61.4 mV | 352.7 mV | |
 
-Every margin is the worst over trim 000, 100 and 111 and the input common mode vcm +/- 30 mV. pair_saturation stays at -25.4 mV at fast_hot (trim 000, input 30 mV high), near its -26.8 mV before. The noise is 190.9 uV at tt on the schematic and 188.2 uV with the four integrators extracted (noise bench). The costs:
+Every margin is the worst over trim 000, 100 and 111 and the input common mode vcm +/- 30 mV. `make crossings` on the kept circuit, with the four integrators extracted, met every row at the six crossings (doc/crossings.md), once the power-down operating point converged there (below). pair_saturation stays at -25.4 mV at fast_hot (trim 000, input 30 mV high), near its -26.8 mV before. The noise is 190.9 uV at tt on the schematic and 188.2 uV with the four integrators extracted (noise bench). The costs:
 
 - HD3 rises with the smaller degeneration, from -51.1 to -44.9 dBc at tt (hd3 bench, extracted) and to -41.4 dBc at slow_cold (schematic), against the -35 dBc row.
 - The 2/gm part of 1/Gm grows, so the cutoff spreads more with process and temperature: 0.759 to 1.306 MHz over the corners and their temperatures, against 0.758 to 1.290 MHz before (ac bench, schematic).
@@ -797,6 +797,21 @@ The rows alternate between pnnp and nppn (p on outp, n on outn), so every row is
 
 The first cut used 22.44 and 22.23 um units, sized on the schematic with 0.1 pF of wiring a node. With the four integrators extracted the ac bench gave a -3 dB frequency of 0.940 MHz at tt and 27 C, 4.1% under the schematic's 0.980 MHz. The drawn arrays put 0.11 pF (integ_a2) to 0.31 pF (integ_a1) of wiring on each output, and 8.6 to 17.8 fF between outp and outn, most of it from the rows' bands and the spines that join them. The units were shrunk to 21.98 and 21.77 um, which gives 0.976 MHz at tt extracted, where the schematic now reads 1.019 MHz.
 
+### Sign-off and the filter with four extractions
+
+Each integrator has its own configuration (signoff/integ_a1.toml to integ_b2.toml) with one row on its unity-gain frequency, read as the -3 dB frequency with its own outputs damping it and the filter's next stages as its load. integ_a2's window of 1.3 to 2.6 MHz is scaled to the others by the ratio of their capacitances. In CI's run of commit 41a2ca1 all four were SIGNOFF PASS:
+
+| integrator | unity-gain frequency, tt / slow_cold / fast_hot | row | area | wiring |
+|---|---|---|---|---|
+| integ_a1 | 0.548 / 0.530 / 0.576 MHz | 0.38 to 0.76 MHz | 39,291 um2 | 868 fF |
+| integ_a2 | 1.824 / 1.772 / 1.904 MHz | 1.3 to 2.6 MHz | 18,267 um2 | 500 fF |
+| integ_b1 | 1.314 / 1.273 / 1.377 MHz | 0.92 to 1.84 MHz | 21,698 um2 | 562 fF |
+| integ_b2 | 0.771 / 0.750 / 0.804 MHz | 0.54 to 1.07 MHz | 28,657 um2 | 687 fF |
+
+The kit-rule measurement gives 12.7 um as the largest distance to a substrate tie and 3.0 um as the smallest space beside a wide Metal2 to Metal5 line in each GDS. The area row now measures the four GDS (107,912 um2) and estimates the bias and the drivers from their netlists at the drawn cells' density (33,246 um2), 141,158 um2 in all. The sequencer, its switch and the clock detector are not in essgmf's netlist and are not counted.
+
+In the same CI run every binding row and every project row that was met before is met at every corner, with the four integrators extracted. Against CI's run of 74a28b0 (integ_a2 alone drawn, the degeneration at 50.8 um) the -3 dB frequency at tt moved from 0.974 to 0.976 MHz, HD3 from -51.1 to -44.9 dBc at tt and from -48.4 to -41.7 dBc at slow_cold, noise from 248 to 188.2 uV and the refresh line from 0.16 to 0.31 uV at its worst corner (fast_hot, 10 seeds at tt 0.29 uV). The QFG node error through the release edges grew at slow_cold, from 0.73 mV at its worst corner before to 2.38 mV, and in the mismatch row from 0.58 to 6.37 mV (slow_cold, 10 seeds), against the 10 mV row. Its cause has not been traced yet. The biquads' wire loads between the integrators stay, since no drawing holds those wires yet.
+
 ### Power-down operating point at slow MOS and -40 C
 
 With the four integrators extracted the wake bench found no starting operating point at slow_cold and at slow MOS, fast passives and -40 C: gmin stepping, source stepping and the transient operating point all failed, so the run gave no figure. The wake bench starts with en low. In that state the sequencer's switched supply (vddseq) had no path to either rail but the open header switch, since the co-simulated sequencer has no supply pin, and at -40 C with slow MOS that switch leaks about 1e-16 A. An operating-point deck of the netlist at slow MOS, fast passives and -40 C (run with the tighter abstol below) converged once vddseq was given a starting value or a 1 GOhm load, and seq_supply then gained an nMOS that holds vddseq at vss while the switch is open. With it the operating point converges at both points, and the wake rows are met there (0.232 and 0.152 mV of common-mode error from ready, release at 1.57 and 1.44 us, crossings configuration, extracted). In silicon the sequencer now also powers up from a discharged supply.
@@ -808,3 +823,5 @@ The first whole CI run with the four integrators extracted (commit 732637c) stil
 ### CPU time of the extracted integrators
 
 That CI run took 359 CPU-minutes (user and sys), against 128 before the drawing, with other runs sharing the cores for part of it. startup_slow alone took 130 minutes. The startup_slow bench at tt with the RC rise took 656 CPU-seconds with the four integrators extracted and 442 on their schematics, with the same 30,755 time points, so the cost was in evaluating the devices (ngspice's rusage: 160 against 103 s of matrix load). Each extracted integrator holds 26 end dummies whose four terminals are one net: 104 PSP devices that carry no current and are evaluated at every time point. layout/drop_shorted.py removes every MOS whose terminals are all one net from the sign-off's extraction (`make extract`), and signoff/essgmf.toml simulates that netlist through its `extracted` key, which the sign-off matches against the schematic. The same deck then took 144 s of analysis against 191 s, and gave the same QFG and common-mode errors to the fourth digit. The integrators' own configurations still simulate the whole extraction.
+
+CI's whole run of commit 41a2ca1 on a clean clone, with nothing else on the machine, took 281 CPU-minutes (user 16,762 s, sys 121 s) and 39.5 minutes of wall time on 8 cores. Summed over their runs, startup_slow took 89 minutes (the three 100 us ramps 14 to 17 minutes each, the longest at fast_hot), refresh_line 45 (10 of its 13 runs are the mismatch seeds), clock_stop 25, cmfb 21, supply 21, qfg 18, wake 12, function 11 and startup 9. Run side by side on this machine, the startup_slow bench at tt with the RC rise took 580 CPU-seconds at commit 6174bba (integ_a2 alone extracted) and 628 now, 8% more, and 609 without the rshunt. So most of the cost was there before the drawing, and the 128 CPU-minutes given for the earlier landing were not reproduced here, where a whole CI run of 6174bba was not finished. Both the 150 CPU-minute and the 30-minute aims are missed, and the item is listed in signoff/pending.

@@ -1,6 +1,6 @@
 # Mismatch
 
-The project's mismatch rows run 10 fixed seeds in CI. `make mismatch100` runs the same benches with 100 seeds through `signoff sim signoff/essgmf.toml BENCH --corner CORNER --samples 100`: offset and qfg (50 ps release edges with 1 ns of skew) at tt, slow_cold and fast_hot, and cmfb at fast_hot. Both tables come from the same circuit, with the replicas of the bias as they are now. The offset, qfg and cmfb benches simulate the drawn integ_a2 from its extraction and every other block from its schematic.
+These records were run on an earlier circuit (the degeneration at 50.8 um, integ_a2 alone drawn) and were not rerun after the noise change and the drawing of every integrator. CI's present mismatch figures are in the README: the QFG node error through the release edges in particular grew at slow_cold, to 6.37 mV in the worst of 10 seeds. The project's mismatch rows run 10 fixed seeds in CI. `make mismatch100` runs the same benches with 100 seeds through `signoff sim signoff/essgmf.toml BENCH --corner CORNER --samples 100`: offset and qfg (50 ps release edges with 1 ns of skew) at tt, slow_cold and fast_hot, and cmfb at fast_hot. Both tables come from the same circuit, with the replicas of the bias as they are now. The offset, qfg and cmfb benches simulate the drawn integ_a2 from its extraction and every other block from its schematic.
 
 ## Rows in CI, 10 seeds
 

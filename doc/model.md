@@ -54,25 +54,25 @@ The `model` bench (benches/model/model.py, a command bench in signoff/essgmf.tom
 
 tau_bias comes from the time at which bias_ok rises, taken as the moment the bias reaches ok_frac = 0.8, because the bias comparator trips at 75 to 80% of the tail current. The supply current overshoots while the nodes charge, so it could not time the bias. tau_cm is solved so that the model's common mode reaches 90% of its way at the time the transistors' does. step_rel is the larger common-mode excursion, with its sign, in the 1 us after the release. vdd_min is the supply at which the transistors' bias_ok falls below half of vdd.
 
-Figures of the `model` bench in CI's whole run of commit f75508d (trim 100, model parameters from the schematic gm_cell, cmfb and bias and the extracted integ_a2):
+Parameters from the model's block decks at each corner on the present circuit (`make model-dr` at commit 41a2ca1, which fits them as the model bench does; trim 100, the schematic gm_cell, cmfb and bias and the four extracted integrators):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Gm (uS) | 15.62 | 16.16 | 15.17 |
-| Go (uS) | 0.1274 | 0.0955 | 0.1609 |
-| a3 (1/V^2) | 0.631 | 0.775 | 0.540 |
-| gm_trim (% per code) | 1.64 | 1.59 | 1.69 |
-| C of integ_a1, integ_a2 (pF) | 4.637, 1.446 | 5.092, 1.577 | 4.181, 1.316 |
-| C of integ_b1, integ_b2 (pF) | 1.926, 3.291 | 2.111, 3.587 | 1.740, 2.994 |
-| v_cm, v_out (V) | 0.660, 0.668 | 0.678, 0.682 | 0.643, 0.653 |
-| tau_bias (us) | 0.127 | 0.226 | 0.097 |
-| tau_cm (us) | 0.113 | 0.080 | 0.104 |
-| step_rel (mV) | -0.013 | -0.010 | -0.012 |
+| Gm (uS) | 19.85 | 21.15 | 18.75 |
+| Go (uS) | 0.1574 | 0.1184 | 0.1957 |
+| a3 (1/V^2) | 1.291 | 1.739 | 1.015 |
+| gm_trim (% per code) | 2.00 | 1.97 | 2.02 |
+| C of integ_a1, integ_a2 (pF) | 5.823, 1.768 | 6.380, 1.929 | 5.267, 1.609 |
+| C of integ_b1, integ_b2 (pF) | 2.422, 4.149 | 2.649, 4.519 | 2.195, 3.779 |
+| v_cm, v_out (V) | 0.660, 0.668 | 0.678, 0.683 | 0.643, 0.653 |
+| tau_bias (us) | 0.128 | 0.226 | 0.100 |
+| tau_cm (us) | 0.154 | 0.115 | 0.137 |
+| step_rel (mV) | -0.008 | -0.006 | -0.008 |
 | QFG drift (mV/us) | 0.013 | 0.003 | 0.034 |
-| vdd_min (V) | 0.958 | 1.024 | 0.893 |
-| i_on (uA) | 177.6 | 161.4 | 191.3 |
-| i_pd (uA) | 0.017 | 0.0002 | 0.605 |
-| v_out_pd, v_cm_pd (mV) | 16.9, 0.0 | 4.2, 0.0 | 27.5, 1.1 |
+| vdd_min (V) | 0.959 | 1.024 | 0.893 |
+| i_on (uA) | 177.5 | 161.3 | 191.2 |
+| i_pd (uA) | 0.017 | 0.0004 | 0.607 |
+| v_out_pd, v_cm_pd (mV) | 17.0, 0.0 | 21.5, 0.0 | 26.3, 1.1 |
 
 The bias_ok delay is ok_frac's share of tau_bias, 0.20 us at tt, 0.36 us at slow_cold and 0.16 us at fast_hot (model). i_pd is the analog power-down current of the wake deck, which holds the sequencer in Icarus, so the pd bench's figure with the synthesized sequencer is higher at fast_hot. The phase of Gm at 1 MHz is -0.2 deg at every corner (cell deck, schematic), so the model leaves it out.
 
@@ -82,15 +82,15 @@ The `model` bench also runs the whole filter's ac deck (benches/ac.sp, with its 
 
 | corner | f3db, model | f3db, extracted | error | DC gain, model | DC gain, extracted |
 |---|---|---|---|---|---|
-| tt, 27 C | 0.9723 MHz | 0.9742 MHz | 0.19% | -0.286 dB | -0.293 dB |
-| slow_cold, -40 C | 0.9207 MHz | 0.9214 MHz | 0.08% | -0.207 dB | -0.211 dB |
-| fast_hot, 85 C | 1.0408 MHz | 1.0453 MHz | 0.43% | -0.373 dB | -0.382 dB |
+| tt, 27 C | 0.9836 MHz | 0.9763 MHz | 0.75% | -0.278 dB | -0.363 dB |
+| slow_cold, -40 C | 0.9620 MHz | 0.9540 MHz | 0.84% | -0.196 dB | -0.274 dB |
+| fast_hot, 85 C | 1.0213 MHz | 1.0161 MHz | 0.51% | -0.367 dB | -0.453 dB |
 
-"Extracted" is the filter with integ_a2 from its extracted layout and every other block from its schematic (CI's whole run of commit f75508d). Each corner's run takes about 40 s on one core.
+"Extracted" is the filter with the four integrators from their extracted layouts and every other block from its schematic (CI's whole run of commit 41a2ca1). Against 0.08 to 0.43% at commit f75508d (integ_a2 alone drawn, the degeneration at 50.8 um) the error grew, and the model's DC gain now reads about 0.08 dB above the transistors'. The cause was not examined, and the row holds with more than 4% to spare. Each corner's run takes about 40 s on one core.
 
 ## Records
 
-The records below were run once on the circuit of commit f75508d (the loads of the crossing fix, the supply level on bias_ok and the sequencer's power switch): `make curves` for HD3 against amplitude, and `make trim-sweep` and `make model-dr` in a clone of that commit.
+The HD3 and dynamic-range records below were run on the present circuit (commit 41a2ca1, the four integrators extracted) through `make curves` and `make model-dr`. The trim sweep was run on the circuit of commit f75508d (the degeneration at 50.8 um, integ_a2 alone drawn) and was not rerun.
 
 ### HD3 against amplitude
 
@@ -98,17 +98,17 @@ The records below were run once on the circuit of commit f75508d (the loads of t
 
 | input (mVpp) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 100 | -62.9 dBc | -60.5 dBc | -65.0 dBc |
-| 200 | -50.8 dBc | -48.4 dBc | -52.9 dBc |
-| 314 | -42.8 dBc | -40.3 dBc | -44.9 dBc |
-| 418 | -37.6 dBc | -35.1 dBc | -39.8 dBc |
-| 459 | -35.8 dBc | -33.3 dBc | -38.0 dBc |
-| 505 | -34.0 dBc | -31.4 dBc | -36.2 dBc |
-| 556 | -32.2 dBc | -29.6 dBc | -34.4 dBc |
-| input for -35 dBc | 480 mVpp | 419 mVpp | 540 mVpp |
-| output for -35 dBc | 463 mVpp | 408 mVpp | 515 mVpp |
+| 100 | -56.8 dBc | -53.9 dBc | -59.4 dBc |
+| 200 | -44.6 dBc | -41.6 dBc | -47.2 dBc |
+| 314 | -36.4 dBc | -33.3 dBc | -39.1 dBc |
+| 418 | -31.0 dBc | -27.7 dBc | -33.8 dBc |
+| 459 | -29.1 dBc | -25.7 dBc | -31.9 dBc |
+| 505 | -27.2 dBc | -23.8 dBc | -30.1 dBc |
+| 556 | -25.2 dBc | -21.7 dBc | -28.2 dBc |
+| input for -35 dBc | 338 mVpp | 287 mVpp | 391 mVpp |
+| output for -35 dBc | 327 mVpp | 279 mVpp | 373 mVpp |
 
-All figures are model. At 200 mVpp the hd3 bench gives -51.1 dBc at tt, -48.4 dBc at slow_cold and -52.6 dBc at fast_hot (CI's whole run of commit f75508d, extracted), against -50.8, -48.4 and -52.9 dBc from the model. The model keeps its cubic at every amplitude, so it says nothing about clipping above the swings in the table.
+All figures are model. At 200 mVpp the hd3 bench gives -44.9 dBc at tt, -41.7 dBc at slow_cold and -47.4 dBc at fast_hot (CI's whole run of commit 41a2ca1, extracted), against -44.6, -41.6 and -47.2 dBc from the model. The model keeps its cubic at every amplitude, so it says nothing about clipping above the swings in the table. With the degeneration at 50.8 um the input for -35 dBc was 480, 419 and 540 mVpp (commit f75508d).
 
 ### Trim sweep
 
@@ -133,8 +133,8 @@ The model is within 0.43% of the transistors at every code and corner. Against c
 
 | corner | output swing for -35 dBc (model) | output noise, 1 kHz to 2 MHz (extracted) | dynamic range |
 |---|---|---|---|
-| tt | 463 mVpp | 248 uV rms | 56.4 dB |
-| slow_cold | 408 mVpp | 223 uV rms | 56.2 dB |
-| fast_hot | 515 mVpp | 272 uV rms | 56.5 dB |
+| tt | 327 mVpp | 188.2 uV rms | 55.8 dB |
+| slow_cold | 279 mVpp | 165.0 uV rms | 55.5 dB |
+| fast_hot | 373 mVpp | 209.9 uV rms | 56.0 dB |
 
-The swing falls at slow_cold with the larger third-order term of the cell (0.775 against 0.631 1/V^2 at tt), and the noise falls with it, so the range moves by less than 0.3 dB over the corners.
+Halving the degeneration lowered the noise by 2.4 dB at tt and the swing for -35 dBc by 3.0 dB, so the dynamic range fell from 56.4 to 55.8 dB at tt (56.2 to 55.5 dB at slow_cold, 56.5 to 56.0 dB at fast_hot). The swing falls at slow_cold with the larger third-order term of the cell (a3 of 1.74 against 1.29 1/V^2 at tt, and 0.78 against 0.63 with the longer resistor), and the noise falls with it, so the range moves by less than 0.5 dB over the corners.
