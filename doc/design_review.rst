@@ -202,3 +202,8 @@ Faults found by reading the plan, the specification and the first benches (rows 
      - Minor
      - The filter's benches simulate each extraction without its shorted MOS (``make extract``, layout/drop_shorted.py, tested); the integrators' own sign-off keeps the whole extraction. The same transient then took 16% more than on the schematic.
      - CI's CPU time, given in each closing note.
+   * - 39
+     - The pin tables listed clk and ready, which essgmf lacks, and not its qfg_rst; the datasheet said a slow ramp releases the gates near full supply, not at 0.917 V.
+     - Minor
+     - Documents corrected.
+     - startup_slow_long rows.

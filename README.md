@@ -71,6 +71,8 @@ Rows not met yet, and every part not built yet, are listed in `signoff/pending`.
 
 ## Pins
 
+These are the pins of the IP assembled from essgmf, essgmf_seq on seq_supply and clock_detect, joined as in doc/sequencer.md (Clock detector). The subcircuit essgmf (cells/essgmf.sp) has no clk or ready pin, and its qfg_rst input (1 ties every QFG gate to vqb) takes clock_detect's qfg_rst and is never tied low or left open.
+
 | pin | direction | level |
 |---|---|---|
 | inp, inn | in | common mode vcm +/- 30 mV, 200 mVpp differential nominal |

@@ -23,6 +23,8 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, slow passives) and f
 
 ## Pins
 
+These are the pins of the IP assembled from essgmf, essgmf_seq on seq_supply and clock_detect, joined as in doc/sequencer.md (Clock detector). The subcircuit essgmf (cells/essgmf.sp) has no clk or ready pin, and its qfg_rst input (1 ties every QFG gate to vqb) takes clock_detect's qfg_rst and is never tied low or left open.
+
 | pin | direction | level |
 |---|---|---|
 | inp, inn | in | common mode vcm +/- 30 mV, 200 mVpp differential nominal |
@@ -47,7 +49,7 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, slow passives) and f
 | input common mode | vcm - 30 mV | vcm | vcm + 30 mV |
 | output load per side | | | 0.5 pF |
 
-en may be tied to vdd. bias_ok then waits for the supply to pass its level (0.90 V at fast_hot, 0.97 V at tt and 1.03 V at slow_cold, by a dc sweep of the bias block, schematic) and for the supply's slope to fall under about 25 mV/us, so the QFG gates are released only once the supply is nearly up. Linear power-on ramps of 10, 50 and 100 us and an RC rise with tau = 5 us are judged at every corner (the specification's startup row and the project's startup_slow rows), and ramps of 300 us and 1 ms were run once at every corner (`make ramps`, at most 10.7 mV of output common mode and 0.42 mV on the QFG nodes from ready, on the circuit before the noise change with integ_a2 alone extracted, not rerun since). Slower ramps have not been simulated.
+en may be tied to vdd. bias_ok then waits for the supply to pass its level (0.90 V at fast_hot, 0.97 V at tt and 1.03 V at slow_cold, by a dc sweep of the bias block, schematic) and for the supply's slope to fall under about 25 mV/us. On a ramp slower than about 25 mV/us the QFG gates can therefore be released, and ready raised, as soon as the supply passes its level, below the operating range: on the 100 us linear ramp at fast_hot the gates were released with the supply at 0.917 V and ready rose 69.7 us into the ramp, at 0.920 V (startup_slow bench, `signoff sim signoff/essgmf.toml startup_slow --corner fast_hot --at shape=0 --at t_ramp=100u` on commit b32d4c3, extracted). Linear power-on ramps of 10, 50 and 100 us and an RC rise with tau = 5 us are judged at every corner (the specification's startup row and the project's startup_slow rows), and ramps of 300 us and 1 ms were run once at every corner (`make ramps`, at most 10.7 mV of output common mode and 0.42 mV on the QFG nodes from ready, on the circuit before the noise change with integ_a2 alone extracted, not rerun since). Slower ramps have not been simulated.
 
 ## Characteristics
 

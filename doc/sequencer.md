@@ -57,6 +57,8 @@ A clock that stops after the release would leave the QFG gates floating with rea
 - holds the sequencer in reset through an AND on its bias_ok input, and
 - lowers ready through the same AND, which feeds seq_supply's ready gate.
 
+In the IP, clock_detect takes the clk and en pins, essgmf's bias_ok and the sequencer's qfg_rst; its qfg_rst drives essgmf's qfg_rst, its seq_bias_ok drives the sequencer's and seq_supply's bias_ok, and seq_supply's ready is the IP's ready.
+
 When the clock returns, the first phase of each level empties its timer, clk_ok rises and the sequencer runs its whole wake from the first count. The timers are held empty while en is low, so clk_ok is high from enable on and a running clock adds no delay to the wake. The sizing and the figures are in the design notes (stopped clock).
 
 ## Testbench
